@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all rtl test check signoff convert threshold-shift clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/sequencer
+
+$(BUILD)/rtl/sequencer: rtl/sequencer.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# every configuration whole, then the measurement code's tests
+check: rtl
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the typical conversion, with its table of levels, codes and errors
+convert: rtl
+	signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0
+	@cat build/signoff/gilt_radix.sim.convert/spec/convert/tt/post.log
+
+# design review: both comparator thresholds moved by +47 mV and -47 mV, in patched copies
+threshold-shift: rtl
+	tests/threshold_shift.sh
+
+clean:
+	rm -rf $(BUILD)

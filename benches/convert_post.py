@@ -1,0 +1,41 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from gilt_radix import calibration, linearity, records  # noqa: E402
+
+
+def main(run_dir):
+    with open(os.path.join(run_dir, "decisions.vcd")) as dump:
+        frames = records.read_vcd_records(dump.read())
+    with open(os.path.join(run_dir, "levels.txt")) as table:
+        levels = records.read_levels(table.read())
+
+    calibration_records, normal = records.split_frames(frames)
+    first = len(calibration_records)
+    expected = sorted(frame for frame in levels if frame >= first)
+    if len(normal) != len(expected) or expected != list(range(first, first + len(normal))):
+        raise ValueError(f"{len(normal)} normal records for {len(expected)} levels")
+
+    radix_a, radix_b = calibration.measure_radices(*calibration_records)
+    vin = [levels[frame] for frame in expected]
+    values = [calibration.code_value(bits, radix_a, radix_b) for bits in normal]
+    residuals, slope, offset = linearity.best_fit_error(vin, values)
+
+    print(f"{'vin (V)':>9} {'code':>5} {'value':>9} {'error (LSB)':>12}  decisions d1..d16")
+    for level, bits, value, residual in zip(vin, normal, values, residuals):
+        code = calibration.code(bits, radix_a, radix_b)
+        print(f"{level:9.4f} {code:5d} {value:9.3f} {residual:12.3f}  {''.join(map(str, bits))}")
+    print(f"best-fit line: {slope / 1024 * 1.2:.5f} of the ideal slope, offset {offset - 512:.2f} LSB")
+    print(f"code_error_lsb = {linearity.worst_error(vin, values):.4f}")
+    print(f"radix_a = {radix_a:.5f}")
+    print(f"radix_b = {radix_b:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except (OSError, ValueError) as error:
+        print(f"convert post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+.subckt ota vdd vss inp inn outp outn cmfb ibias vbias
+
+* BIAS
+XMPB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 20 uA diode, long L for mirror accuracy
+XMPR vbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA, half of the diode
+XMPF vfref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA, quarter of the diode
+XRF vfref vss vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 25 kOhm, puts the fold nodes near 0.125 V
+XMNP vcasp vbias vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.5 ad=1.9575 as=1.9575 pd=14.08 ps=14.08  $ sink density, about 10 uA
+XMPD vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 5x source density, leaves about 0.25 V on the sources
+
+* SINK REPLICA
+XMNRC vbias grep rrep vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ cascode density
+XMNRS rrep vbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ sized for the current the sink carries at balance
+
+* INPUT PAIR
+XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 8 diodes, 160 uA
+XMPIP foldn inp tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ short L for low threshold at 0.17 V input CM
+XMPIN foldp inn tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ short L for low threshold at 0.17 V input CM
+
+* FOLDED CASCODE
+XMPSp srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 80 uA, long L for output resistance
+XMPCp outp vcasp srcp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide for 0.12 V saturation at the top of the swing
+XMNCp outp gcasp foldp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt lowers the booster output, wide for low saturation
+XMNSAp foldp vbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ two thirds of the sink, fixed
+XMNSBp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one third of the sink, CMFB
+XMPSn srcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 80 uA, long L for output resistance
+XMPCn outn vcasp srcn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide for 0.12 V saturation at the top of the swing
+XMNCn outn gcasn foldn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt lowers the booster output, wide for low saturation
+XMNSAn foldn vbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ two thirds of the sink, fixed
+XMNSBn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one third of the sink, CMFB
+
+* CASCODE BOOSTERS
+* Each booster holds its fold node at vfref. The third one does the same for the sink replica,
+* so vbias is the sink gate voltage that carries the balanced current at the real fold voltage.
+XMBTp btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
+XMBFp gcasp foldp btp btp sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBRp bdp vfref btp btp sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBDp bdp bdp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBMp gcasp bdp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBTn btn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
+XMBFn gcasn foldn btn btn sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBRn bdn vfref btn btn sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBDn bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBMn gcasn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBTr btr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
+XMBFr grep rrep btr btr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBRr bdr vfref btr btr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
+XMBDr bdr bdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBMr grep bdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+
+.ends ota

@@ -1,0 +1,93 @@
+Design review of the plan
+=========================
+
+The plan was read against the specification by reviewers who had no part in it, with concrete
+cases worked through it. Each finding below was shown with a failing case, and the plan carries
+every fix. The last two columns name the test or run that covers the finding and whether that run
+has been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 28 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - 1
+     - serious
+     - An offset at a stage output comes back every cycle, so it moves the conversion window by
+       Vo/(G-1) and not Vo/G. At a gain of 1.85 with 10 mV allowed at the stage input the
+       redundancy budget closed at -1.2 mV, and a comparator threshold of +28 mV cost 0.97 LSB.
+     - Gain 1.80 (C_S 16 and C_F 20 units), reference 0.64 V differential, redundancy limit
+       71 mV. Budget: comparator 25 mV, output offset 15 mV costing 19 mV, reference and gain
+       3 mV, margin 24 mV.
+     - conversion_typical on three mismatch samples (CI). The convert run at tt with both
+       comparator thresholds moved by +47 mV and by -47 mV (``make threshold-shift``).
+       State: see `Runs for this table`_.
+   * - 2
+     - serious
+     - The window was as wide as full scale, so any residue offset clipped one end. With 5 mV of
+       offset the +0.6 V level was 5.5 LSB off, and even with none the top code rounded past 1023.
+     - Window 0.64 V differential, 40 mV of over-range each side. DC levels and the linearity ramp
+       stay within plus and minus 0.59 V.
+     - conversion_typical and conversion_corners (CI).
+   * - 3
+     - serious
+     - At ss, -40 C and 1.62 V a residue at 0.95 V left the long lvt NMOS at threshold, the short
+       one 0.18 V below it and the PMOS off. The feedback gate is inside the amplify loop, and tens
+       of kOhm there cost phase margin exactly at +FS.
+     - vcm 0.60 V (swing 0.30 to 0.90 V). No two gates in series in a sampling path. Every signal
+       gate sized at the top of the swing: sampling path 3 kOhm, feedback gate 9 kOhm.
+     - The conductance sweep of each signal gate over 0.30 to 0.90 V at ss, -40 C, 1.62 V
+       (bench gate_conductance). ota_loop and mdac_settle at a +FS residue at ss and -40 C.
+       State: see `Runs for this table`_.
+   * - 4
+     - serious
+     - CI counted six transistor conversions where the rows make nine (three samples, three
+       corners, three agreement runs), at an estimated 8 to 30 minutes each.
+     - 4 calibration and 9 level conversions per run (26 us). ctrl hand-written with the fewest
+       transistors. The first run's CPU time is recorded. Circuit faults aim at short benches.
+     - CPU time of one convert run and the wall time of CI, in the README.
+   * - 5
+     - moderate
+     - An amplify phase does not start from zero: the next stage still holds the input of two half
+       periods earlier, so the output starts near two thirds of that residue, and a residue of the
+       other sign makes a 1.0 V differential step.
+     - Settling budgeted from a 1.0 V start.
+     - mdac_settle, a full-scale residue after one of opposite sign (CI, ss at -40 and 125 C).
+   * - 6
+     - moderate
+     - The SNDR budget closed at 58.07 dB with an OTA noise factor of 1.7, while a folded cascode
+       has about 3.7, which gives 57.8 dB.
+     - Thermal noise 200 uV, distortion 240 uV rms, 58.7 dB.
+     - The sndr row with OTA noise from .noise and the noise factor printed. Not built yet (the
+       model is later work).
+   * - 7
+     - moderate
+     - The power row named the whole converter, but the logic runs under d_cosim and draws no
+       supply current in the convert run.
+     - The row measures adc_core with its control gates in transistors. The logic's power comes
+       from its flow's report and is added in the datasheet with its source.
+     - The power row (CI). The flow's power report is not built yet.
+   * - 8
+     - moderate
+     - Controls that act in p1 pass a latch transparent in p2, so written at the p1 rising edge of
+       k = 0 they act at k = 2. The first forced conversion then sampled vin and saturated.
+     - The logic writes sel_in and zero_a for k = 0 at k = 14 of the frame before, and a reset
+       leaves that state with a calibration next.
+     - The convert bench calibrates with vin held at +0.45 V (CI). The cocotb check of zero_a and
+       sel_in during k = 0 of the first forced frame is not built yet.
+   * - 9
+     - moderate
+     - The code mapping put -FS on a rounding tie and gave code 0 no width, so round-half-even and
+       add-half-and-truncate disagreed.
+     - code = clip(floor(512 + 512 (0.64/0.6) D / sum(w)), 0, 1023), in the model and the RTL.
+     - The measurement code's tests: an ideal ramp fills all 1024 codes with near-zero INL
+       (pytest, CI).
+
+Runs for this table
+-------------------
+
+To be filled in with the commands and figures of the runs.

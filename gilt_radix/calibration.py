@@ -1,0 +1,84 @@
+"""Radix measurement and product code of the two-stage algorithmic converter."""
+
+import math
+
+DECISIONS = 16
+NOMINAL_RADIX = 1.8
+PASSES = 12
+WINDOW_V = 0.64
+FULL_SCALE_V = 0.6
+CODES = 1024
+
+
+def weights(radix_a, radix_b, count=DECISIONS):
+    """Input-referred weights w_1..w_count with w_1 = 1.
+
+    A decision of stage A followed by one of B divides by radix_a, the reverse by radix_b.
+    """
+    if radix_a <= 1.0 or radix_b <= 1.0:
+        raise ValueError(f"radices must exceed 1, got {radix_a} and {radix_b}")
+    result = [1.0]
+    for k in range(1, count):
+        result.append(result[-1] / (radix_a if k % 2 == 1 else radix_b))
+    return result
+
+
+def signs(decisions):
+    """Map a record of 0/1 decisions (d1 first) to -1/+1."""
+    if len(decisions) != DECISIONS:
+        raise ValueError(f"a record holds {DECISIONS} decisions, got {len(decisions)}")
+    out = []
+    for bit in decisions:
+        if bit not in (0, 1):
+            raise ValueError(f"a decision is 0 or 1, got {bit!r}")
+        out.append(2 * bit - 1)
+    return out
+
+
+def back_end(decisions, first, radix_a, radix_b):
+    """Value of decisions first..16 with the weight of decision `first` taken as 1."""
+    w = weights(radix_a, radix_b)
+    d = signs(decisions)
+    return sum(d[k] * w[k] for k in range(first - 1, DECISIONS)) / w[first - 1]
+
+
+def measure_radices(cal_a_plus, cal_a_minus, cal_b_plus, cal_b_minus, passes=PASSES):
+    """Radices from the four forced conversions at zero input.
+
+    Forcing d1 (stage A) to +1 and then -1 moves the residue by twice the DAC step of A, which the
+    back end d2..d16 digitizes in units of w_2, so r_A = (D(-1) - D(+1)) / 2. The same with d2 and
+    d3..d16 gives r_B. The back-end weights depend on both radices, so the two equations are
+    iterated from the nominal radix for a fixed number of passes.
+    """
+    for name, record, bit, value in (("A+", cal_a_plus, 0, 1), ("A-", cal_a_minus, 0, 0),
+                                     ("B+", cal_b_plus, 1, 1), ("B-", cal_b_minus, 1, 0)):
+        signs(record)
+        if record[bit] != value:
+            raise ValueError(f"calibration record {name} does not carry its forced decision")
+    radix_a = radix_b = NOMINAL_RADIX
+    for _ in range(passes):
+        radix_a = (back_end(cal_a_minus, 2, radix_a, radix_b)
+                   - back_end(cal_a_plus, 2, radix_a, radix_b)) / 2
+        radix_b = (back_end(cal_b_minus, 3, radix_a, radix_b)
+                   - back_end(cal_b_plus, 3, radix_a, radix_b)) / 2
+        if not (1.0 < radix_a < 2.0 and 1.0 < radix_b < 2.0):
+            raise ValueError(f"radix estimate left (1, 2): {radix_a:.4f}, {radix_b:.4f}")
+    return radix_a, radix_b
+
+
+def code_value(decisions, radix_a, radix_b):
+    """Unrounded code 512 + 512 (0.64/0.6) D / sum(w), before floor and clipping."""
+    w = weights(radix_a, radix_b)
+    d = signs(decisions)
+    total = sum(a * b for a, b in zip(d, w))
+    return CODES / 2 + CODES / 2 * (WINDOW_V / FULL_SCALE_V) * total / sum(w)
+
+
+def code(decisions, radix_a, radix_b):
+    """The 10-bit output code: clip(floor(code_value), 0, 1023)."""
+    return min(max(math.floor(code_value(decisions, radix_a, radix_b)), 0), CODES - 1)
+
+
+def ideal_code_value(vin_diff):
+    """Code value of a differential input on the ideal transfer line."""
+    return CODES / 2 + CODES / 2 * vin_diff / FULL_SCALE_V

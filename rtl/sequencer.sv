@@ -1,0 +1,135 @@
+// Frame sequencer of the two-stage algorithmic converter: phase slots, calibration frames and the decision record.
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        p1,
+    input  logic        rst_n,
+    input  logic        cal_start,
+    input  logic        da,            // comparator A, latched at the last p1 falling edge
+    input  logic        dbq,           // comparator B, captured in ctrl on p2 rising
+    output logic        sel_in,        // stage A takes stage B's output (acts in p1, through a p2 latch)
+    output logic        zero_a,        // stage A samples vcm (acts in p1, through a p2 latch)
+    output logic        zero_b,        // stage B samples vcm (acts in p2, through a p1 latch)
+    output logic        force_a,       // stage A uses force_val (acts in p2, through a p1 latch)
+    output logic        force_b,       // stage B uses force_val (acts in p1, through a p2 latch)
+    output logic        force_val,
+    output logic [15:0] decisions,     // d1 in bit 15, 1 means +1
+    output logic [2:0]  frame_kind,
+    output logic        valid
+);
+
+  // FRAME KINDS
+  localparam logic [2:0] NORMAL = 3'd0;
+  localparam logic [2:0] CAL_AP = 3'd1;
+  localparam logic [2:0] CAL_AN = 3'd2;
+  localparam logic [2:0] CAL_BP = 3'd3;
+  localparam logic [2:0] CAL_BN = 3'd4;
+  localparam logic [2:0] IDLE   = 3'd7;
+
+  logic [2:0]  slot;                   // p1 period of the frame, k = 2 * slot
+  logic [2:0]  kind;
+  logic [2:0]  next_kind;
+  logic [2:0]  ended_kind;
+  logic [15:0] current;
+  logic [15:0] ended;
+  logic        cal_request;
+  logic        cal_sync;
+
+  logic [2:0]  now;
+  logic [2:0]  kind_now;
+  logic [2:0]  upcoming;
+
+  function automatic logic is_cal_a(input logic [2:0] k);
+    return k == CAL_AP || k == CAL_AN;
+  endfunction
+
+  function automatic logic is_cal_b(input logic [2:0] k);
+    return k == CAL_BP || k == CAL_BN;
+  endfunction
+
+  function automatic logic positive(input logic [2:0] k);
+    return k == CAL_AP || k == CAL_BP;
+  endfunction
+
+  // NEXT FRAME
+  // The kind of the next frame is settled at slot 7, when its k = 0 controls are written.
+  always_comb begin
+    now = slot + 3'd1;
+    kind_now = (now == 3'd0) ? next_kind : kind;
+    case (kind_now)
+      CAL_AP:  upcoming = CAL_AN;
+      CAL_AN:  upcoming = CAL_BP;
+      CAL_BP:  upcoming = CAL_BN;
+      default: upcoming = cal_request ? CAL_AP : NORMAL;
+    endcase
+  end
+
+  // SEQUENCE
+  // A reset leaves the state of slot 7 with a calibration next, so the first frame after reset
+  // is the first calibration frame and its k = 0 controls are already on the pins.
+  always_ff @(posedge p1 or negedge rst_n) begin
+    if (!rst_n) begin
+      slot        <= 3'd7;
+      kind        <= IDLE;
+      next_kind   <= CAL_AP;
+      ended_kind  <= IDLE;
+      current     <= '0;
+      ended       <= '0;
+      cal_sync    <= 1'b0;
+      cal_request <= 1'b0;
+      sel_in      <= 1'b0;
+      zero_a      <= 1'b1;
+      zero_b      <= 1'b0;
+      force_a     <= 1'b0;
+      force_b     <= 1'b0;
+      force_val   <= 1'b0;
+      decisions   <= '0;
+      frame_kind  <= IDLE;
+      valid       <= 1'b0;
+    end else begin
+      slot     <= now;
+      kind     <= kind_now;
+      cal_sync <= cal_start;
+
+      // controls
+      zero_b  <= (now == 3'd0) && is_cal_b(kind_now);
+      force_a <= (now == 3'd0) && is_cal_a(kind_now);
+      force_b <= (now == 3'd0) && is_cal_b(kind_now);
+      if (now == 3'd0) force_val <= positive(kind_now);
+      sel_in  <= (now != 3'd7);
+      zero_a  <= (now == 3'd7) && (upcoming != NORMAL);
+
+      if (now == 3'd7) begin
+        next_kind <= upcoming;
+        if (upcoming == CAL_AP) cal_request <= 1'b0;
+        else if (cal_sync) cal_request <= 1'b1;
+      end else if (cal_sync) begin
+        cal_request <= 1'b1;
+      end
+
+      // decisions
+      // da carries d(2 slot - 1) and dbq d(2 slot - 2), so a frame completes at slot 1 of the next.
+      valid <= 1'b0;
+      case (now)
+        3'd0: begin
+          ended      <= {current[15:3], dbq, da, 1'b0};
+          ended_kind <= kind;
+          current    <= '0;
+        end
+        3'd1: begin
+          decisions <= {ended[15:1], dbq};
+          if (is_cal_a(ended_kind)) decisions[15] <= positive(ended_kind);
+          if (is_cal_b(ended_kind)) decisions[14] <= positive(ended_kind);
+          frame_kind  <= ended_kind;
+          valid       <= (ended_kind != IDLE);
+          current[15] <= da;
+        end
+        default: begin
+          current[16 - (2 * now - 1)] <= da;
+          current[16 - (2 * now - 2)] <= dbq;
+        end
+      endcase
+    end
+  end
+
+endmodule
