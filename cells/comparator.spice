@@ -1,3 +1,8 @@
+.subckt comparator_gate vdd vss in out on onb
+xn out on in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt, still conducts near 0.9 V
+xp out onb in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the sp load small
+.ends comparator_gate
+
 .subckt comparator vdd vss sp sn vcm ibias ps d db
 
 * BIAS
@@ -7,10 +12,8 @@ xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xnt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four diode units, 40 uA
 
 * INPUT SWITCHES
-xsnp plate_p sample sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt, still conducts near 0.9 V
-xspp plate_p sample_b sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the sp load small
-xsnn plate_n sample sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xspn plate_n sample_b sn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_p vdd vss sp plate_p sample sample_b comparator_gate
+xgate_n vdd vss sn plate_n sample sample_b comparator_gate
 xzp plate_p park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device as the sampling NMOS
 xzn plate_n park vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp plate_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF, load on sp against attenuation at the gate

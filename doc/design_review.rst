@@ -90,4 +90,34 @@ has been made.
 Runs for this table
 -------------------
 
-To be filled in with the commands and figures of the runs.
+Every figure below is from the schematic, with junction areas and estimated wire loads, run from
+the project's root.
+
+* Finding 1. ``signoff sim signoff/gilt_radix.toml convert --corner tt`` gave worst code errors of
+  0.0216, 0.0385 and 0.0380 LSB on the three fixed-seed mismatch samples (limit 1 LSB).
+  ``make threshold-shift`` moved both comparator thresholds by +47 mV and then by -47 mV in
+  patched copies of the project, at tt. The codes stayed within 0.029 LSB and 0.021 LSB of their
+  best-fit lines, with radices of 1.7998 and 1.7994, and of 1.7995 and 1.7995.
+* Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` swept each signal
+  gate over 0.30 to 0.90 V at 1.62 V and -40 C. The insampler, which is both the sampling gate of
+  C_S or C_F and the feedback gate, has at most 5.54 kOhm. Two of them in parallel serve the
+  0.97 pF of a side, so the sampling path is 2.8 kOhm against the plan's 3 kOhm, and the feedback
+  gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm into at
+  most 53 fF, a time constant of 8 ns in a 115 ns phase. The ota_loop bench is not built, so the
+  phase margin at +FS is not measured yet.
+* Finding 5. ``signoff sim signoff/gilt_radix.toml mdac_settle --corner ss`` gave 0.0003 mV at -40 C
+  and 0.0002 mV at 125 C, 100 ns into the amplify phase (limit 0.6 mV). The largest step that the
+  loop can make is a residue of -0.27 V followed by one of +0.57 V: with a gain of 1.8 and a DAC
+  step of 0.512 V no sequence puts a larger residue of opposite sign two half periods before a
+  full-scale one, and the bench forces exactly that sequence in both signs.
+* Finding 4. One convert run took about 13.5 CPU minutes at tt. The CI wall time is in the README.
+* Finding 7. ``signoff sim signoff/gilt_radix.toml convert --corner tt`` gave 1.69 mW for adc_core.
+* Finding 8. The same convert runs calibrate with vin held at +0.45 V and measure radices of
+  1.7993 to 1.7997 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated
+  the back end and given radices far from 1.8.
+* Finding 9. ``python3 -m pytest tests`` covers the code mapping. An ideal ramp of 16,384 steps
+  fills all 1024 codes with DNL and INL below 0.15 LSB.
+
+Not run yet: the sndr row and the noise factor (finding 6), the flow's power report (finding 7)
+and the cocotb check of the first forced frame (finding 8). They wait for the model and the rest
+of the logic, and stand in ``signoff/pending``.

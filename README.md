@@ -36,7 +36,47 @@ radices, and the output code is the sum of the decisions weighted by products of
 
 ## Results
 
-RESULTS_TABLE
+Every locked row of the specification, with the figure, the run that made it and where it comes
+from. The transistor figures are from the schematic, with junction areas and estimated wire loads.
+Each was made by `signoff sim signoff/gilt_radix.toml BENCH --corner C` on the committed netlists,
+and CI makes the same figures again in `signoff run`. Mismatch rows use signoff's fixed seeds.
+
+| Row | Limit | Figure | Corner | From | Run | State |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | at least 66 dB | 78.26 / 75.36 / 71.57 dB | tt / ss / ff | schematic | ota_gain | met on the schematic; extracted pending (mdac_layout) |
+| mdac_settling | at most 0.6 mV | 0.0003 mV at -40 C, 0.0002 mV at 125 C | ss, 1.62 V | schematic | mdac_settle | met on the schematic; extracted pending (mdac_layout) |
+| comparator_offset | within 25 mV at 3 sigma | -4.13 / +4.13, -2.93 / +2.86, -7.74 / +7.96 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
+| inl_over_temperature | at most 2 LSB | none | -40 and 125 C | model | not built | pending |
+| sndr | at least 58 dB | none | ss, 125 C | model | not built | pending |
+| power | at most 4 mW | 1.69 mW | tt | schematic | convert | met |
+| conversion_typical | at most 1 LSB | 0.0385 LSB (samples 0.0216 to 0.0385) | tt, 3 samples | schematic | convert | met |
+| conversion_corners | at most 1 LSB | 0.0210 / 0.0181 / 0.0298 LSB | tt / ss / ff | schematic | convert | met |
+| model_agreement | at most 1 LSB RMS | none | every corner | model | not built | pending |
+| ota_phase_margin | at least 60 deg | none | every corner | schematic | not built (ota_loop) | pending |
+| cmfb_phase_margin | at least 45 deg | none | every corner | schematic | not built (ota_loop) | pending |
+| bias_startup | at most 5 us | 0 / 0.0089 / 0.0077 us | tt / ss / ff | schematic | bias_startup | met |
+| logic_bench | 0 failures | none | tt | RTL | not built (cocotb) | pending |
+| logic_reset | 0 unknown outputs | none | tt | RTL | not built | pending |
+| logic_violations | 0 | none | slow and fast | flow | not built | pending |
+| logic_setup_slack | at least 0 ns | none | slow and fast | flow | not built | pending |
+| logic_hold_slack | at least 0 ns | none | slow and fast | flow | not built | pending |
+| sndr_stretch | at least 60 dB (stretch) | none | ss, 125 C | model | not built | printed only |
+| inl_stretch | at most 1 LSB (stretch) | none | -40 and 125 C | model | not built | printed only |
+
+The spec's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage is drawn
+they are held on the schematic, and the layout stands in `signoff/pending`.
+
+Other figures of the convert runs (schematic): the measured radices are 1.7997 and 1.7994 at tt,
+1.7993 and 1.7996 at ss, 1.7997 and 1.7994 at ff. adc_core draws 0.98 mW at ss and 3.10 mW at ff.
+The logic's power is not in these figures, because it runs under d_cosim. Its flow is not built.
+
+### Run time
+
+One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bin/time` gave
+3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
+nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
+minutes of wall time beside seven others. Both are over the plan's 8 CPU-minute budget, as the note
+on the convert run time explains. CI_WALL_TIME
 
 ## Use
 

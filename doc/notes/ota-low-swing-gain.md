@@ -1,0 +1,21 @@
+# OTA gain at the low end of the swing
+
+## What failed
+A plain folded cascode with a PMOS input pair was estimated by hand at about 58 dB of DC gain with
+an output at 0.30 V, where the NMOS cascode and the NMOS sink share 0.30 V and both leave
+saturation. The specification asks for 66 dB over the whole 1.2 Vpp differential swing at every
+corner.
+
+## Cause
+The sink needs about 0.13 V and the cascode about 0.15 V at 75 uA, so at 0.30 V the cascode runs
+with almost no margin and its output resistance collapses.
+
+## Fix
+Each NMOS cascode gets a small single-ended booster that holds its fold node at vfref, about
+0.125 V (5 uA through a res_high_po). A third booster holds a 1/16 replica of the sink at the same
+fold voltage, and the replica makes vbias for the CMFB, so the balanced current does not depend on
+the fold voltage. The least gain over the swing is 78.3 dB at tt, 75.4 dB at ss and 71.6 dB at ff
+(ota_gain, schematic). ff keeps the smallest margin, because the sink runs at about 0.13 V of
+drain voltage at 125 C. The boosters are inside the amplify loop, and their doublets are not yet
+checked by a loop-gain run (ota_loop is later work). The settling at ss decays without ringing to
+0.0003 mV in 100 ns (mdac_settle).
