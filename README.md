@@ -76,7 +76,13 @@ One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bi
 3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
 nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
 minutes of wall time beside seven others. Both are over the plan's 8 CPU-minute budget, as the note
-on the convert run time explains. CI_WALL_TIME
+on the convert run time explains. A whole `.ci/run` on a fresh clone with an empty HOME took
+1,141 s (19 minutes) on 8 cores, against a 30-minute aim. signoff ran the short benches first and
+the six convert runs (three mismatch samples and three corners) side by side after them.
+
+The gate_conductance bench has no row, so `signoff run` leaves it out. It is a design review run,
+made with `signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`, and its figures are
+in the design review notes.
 
 ## Use
 
