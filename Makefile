@@ -17,9 +17,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, then the measurement code's tests
-check: rtl
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
-	$(PYTHON) -m pytest -q tests
+check: signoff test
 
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

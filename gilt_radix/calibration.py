@@ -48,7 +48,10 @@ def measure_radices(cal_a_plus, cal_a_minus, cal_b_plus, cal_b_minus, passes=PAS
     Forcing d1 (stage A) to +1 and then -1 moves the residue by twice the DAC step of A, which the
     back end d2..d16 digitizes in units of w_2, so r_A = (D(-1) - D(+1)) / 2. The same with d2 and
     d3..d16 gives r_B. The back-end weights depend on both radices, so the two equations are
-    iterated from the nominal radix for a fixed number of passes.
+    iterated from the nominal radix for a fixed number of passes, each pass using the latest
+    estimates. C. K. Yun, 20-Stage Pipelined ADC with Radix-Based Calibration, section 4.2.2,
+    nudges each radix by a small step until the forced difference is right; here the difference
+    gives the radix directly, which converges in a few passes.
     """
     for name, record, bit, value in (("A+", cal_a_plus, 0, 1), ("A-", cal_a_minus, 0, 0),
                                      ("B+", cal_b_plus, 1, 1), ("B-", cal_b_minus, 1, 0)):

@@ -33,7 +33,10 @@ module sequencer (
   logic [15:0] current;
   logic [15:0] ended;
   logic        cal_request;
+  logic        cal_meta;               // cal_start comes from outside the p1 domain
   logic        cal_sync;
+  logic        cal_last;
+  logic        cal_rise;
 
   logic [2:0]  now;
   logic [2:0]  kind_now;
@@ -54,6 +57,7 @@ module sequencer (
   // NEXT FRAME
   // The kind of the next frame is settled at slot 7, when its k = 0 controls are written.
   always_comb begin
+    cal_rise = cal_sync && !cal_last;
     now = slot + 3'd1;
     kind_now = (now == 3'd0) ? next_kind : kind;
     case (kind_now)
@@ -75,7 +79,9 @@ module sequencer (
       ended_kind  <= IDLE;
       current     <= '0;
       ended       <= '0;
+      cal_meta    <= 1'b0;
       cal_sync    <= 1'b0;
+      cal_last    <= 1'b0;
       cal_request <= 1'b0;
       sel_in      <= 1'b0;
       zero_a      <= 1'b1;
@@ -89,7 +95,9 @@ module sequencer (
     end else begin
       slot     <= now;
       kind     <= kind_now;
-      cal_sync <= cal_start;
+      cal_meta <= cal_start;
+      cal_sync <= cal_meta;
+      cal_last <= cal_sync;
 
       // controls
       zero_b  <= (now == 3'd0) && is_cal_b(kind_now);
@@ -99,13 +107,11 @@ module sequencer (
       sel_in  <= (now != 3'd7);
       zero_a  <= (now == 3'd7) && (upcoming != NORMAL);
 
-      if (now == 3'd7) begin
-        next_kind <= upcoming;
-        if (upcoming == CAL_AP) cal_request <= 1'b0;
-        else if (cal_sync) cal_request <= 1'b1;
-      end else if (cal_sync) begin
-        cal_request <= 1'b1;
-      end
+      // A request is taken on the rising edge of cal_start, so a long pulse asks once. One that
+      // rises on the edge that schedules a calibration is served by that calibration.
+      if (now == 3'd7) next_kind <= upcoming;
+      if (now == 3'd7 && upcoming == CAL_AP) cal_request <= 1'b0;
+      else if (cal_rise) cal_request <= 1'b1;
 
       // decisions
       // da carries d(2 slot - 1) and dbq d(2 slot - 2), so a frame completes at slot 1 of the next.

@@ -63,7 +63,7 @@ and CI makes the same figures again in `signoff run`. Mismatch rows use signoff'
 | sndr_stretch | at least 60 dB (stretch) | none | ss, 125 C | model | not built | printed only |
 | inl_stretch | at most 1 LSB (stretch) | none | -40 and 125 C | model | not built | printed only |
 
-The spec's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage is drawn
+The specification's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage is drawn
 they are held on the schematic, and the layout stands in `signoff/pending`.
 
 Other figures of the convert runs (schematic): the measured radices are 1.7997 and 1.7994 at tt,
@@ -75,7 +75,7 @@ The logic's power is not in these figures, because it runs under d_cosim. Its fl
 One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bin/time` gave
 3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
 nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
-minutes of wall time beside seven others. Both are over the plan's 8 CPU-minute budget, as the note
+minutes of wall time beside seven others. Both are over the 8 CPU-minute budget of a run, as the note
 on the convert run time explains. A whole `.ci/run` on a fresh clone with an empty HOME took
 1,141 s (19 minutes) on 8 cores, against a 30-minute aim. signoff ran the short benches first and
 the six convert runs (three mismatch samples and three corners) side by side after them.
