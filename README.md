@@ -34,6 +34,26 @@ radices, and the output code is the sum of the decisions weighted by products of
    references vrefp 0.72 V, vrefn 0.08 V, vcm 0.60 V with 20 pF of MIM each
 ```
 
+## Pins of adc_core
+
+| Pin | Direction | Level or timing |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vinp, vinn | analog in | 0.60 V common mode, 1.2 Vpp differential full scale |
+| vrefp, vrefn, vcm | analog in | 0.72 V, 0.08 V, 0.60 V, each with 20 pF of MIM inside |
+| p1, p2 | in | 4 MHz non-overlapping phases, 115 ns high, 10 ns gaps |
+| sel_in, zero_a, force_b | in, from the logic | act in p1, through latches transparent in p2 |
+| zero_b, force_a, force_val | in, from the logic | act in p2 (force_val also in p1), through latches |
+| da | out, to the logic | decision of stage A, held from p1 falling for a period |
+| dbq | out, to the logic | decision of stage B, captured on p2 rising |
+
+The logic runs on p1 rising. A frame has 16 half periods (k = 0 to 15). Controls that act in a p2
+half period are written at the p1 rising edge just before it, and controls that act in p1 are
+written one period ahead, so the k = 0 controls of a frame are written at k = 14 of the frame
+before. A reset leaves
+the sequencer ready for a calibration frame, and every reset calibrates (four forced frames: A +1,
+A -1, B +1, B -1) before normal frames start. A rising edge of cal_start asks for one more.
+
 ## Results
 
 Every locked row of the specification, with the figure, the run that made it and where it comes
@@ -63,8 +83,8 @@ and CI makes the same figures again in `signoff run`. Mismatch rows use signoff'
 | sndr_stretch | at least 60 dB (stretch) | none | ss, 125 C | model | not built | printed only |
 | inl_stretch | at most 1 LSB (stretch) | none | -40 and 125 C | model | not built | printed only |
 
-The specification's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage is drawn
-they are held on the schematic, and the layout stands in `signoff/pending`.
+The specification's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage
+is drawn they are held on the schematic, and the layout stands in `signoff/pending`.
 
 Other figures of the convert runs (schematic): the measured radices are 1.7997 and 1.7994 at tt,
 1.7993 and 1.7996 at ss, 1.7997 and 1.7994 at ff. adc_core draws 0.98 mW at ss and 3.10 mW at ff.
@@ -75,9 +95,10 @@ The logic's power is not in these figures, because it runs under d_cosim. Its fl
 One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bin/time` gave
 3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
 nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
-minutes of wall time beside seven others. Both are over the 8 CPU-minute budget of a run, as the note
-on the convert run time explains. A whole `.ci/run` on a fresh clone with an empty HOME took
-1,141 s (19 minutes) on 8 cores, against a 30-minute aim. signoff ran the short benches first and
+minutes of wall time beside seven others. Both are over the 8 CPU-minute budget of a run, as the
+note on the convert run time explains. A whole `.ci/run` on a fresh clone of commit d155a40, with
+an empty HOME, took 1,141 s (19 minutes) on 8 cores, against a 30-minute aim. The netlists and
+benches have not changed since. signoff ran the short benches first and
 the six convert runs (three mismatch samples and three corners) side by side after them.
 
 The gate_conductance bench has no row, so `signoff run` leaves it out. It is a design review run,
