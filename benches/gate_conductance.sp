@@ -23,10 +23,9 @@ set num_threads=1
 dc vlevel 0.3 0.9 0.01
 let r_p = 1m/abs(i(vtest_p))
 let r_n = 1m/abs(i(vtest_n))
-let r_kohm = max(vecmax(r_p), vecmax(r_n))/1000
+let r_insampler = max(vecmax(r_p), vecmax(r_n))/1000
 let r_comparator = vecmax(1m/abs(i(vtest_c)))/1000
-echo "r_sample_kohm = $&r_kohm"
-echo "r_feedback_kohm = $&r_kohm"
+echo "r_insampler_kohm = $&r_insampler"
 echo "r_comparator_kohm = $&r_comparator"
 .endc
 

@@ -99,8 +99,9 @@ the project's root.
   patched copies of the project, at tt. The codes stayed within 0.029 LSB and 0.021 LSB of their
   best-fit lines, with radices of 1.7998 and 1.7994, and of 1.7995 and 1.7995.
 * Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` swept each signal
-  gate over 0.30 to 0.90 V at 1.62 V and -40 C. The insampler, which is both the sampling gate of
-  C_S or C_F and the feedback gate, has at most 5.54 kOhm. Two of them in parallel serve the
+  gate over 0.30 to 0.90 V at 1.62 V and -40 C (r_insampler_kohm and r_comparator_kohm). The
+  insampler, which is both the sampling gate of C_S or C_F and the feedback gate, has at most
+  5.54 kOhm. Two of them in parallel serve the
   0.97 pF of a side, so the sampling path is 2.8 kOhm against its 3 kOhm budget, and the feedback
   gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm into at
   most 53 fF, a time constant of 8 ns in a 115 ns phase. The ota_loop bench is not built, so the

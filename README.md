@@ -96,9 +96,8 @@ One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bi
 3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
 nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
 minutes of wall time beside seven others. Both are over the 8 CPU-minute budget of a run, as the
-note on the convert run time explains. A whole `.ci/run` on a fresh clone of commit d155a40, with
-an empty HOME, took 1,141 s (19 minutes) on 8 cores, against a 30-minute aim. The netlists and
-benches have not changed since. signoff ran the short benches first and
+note on the convert run time explains. A whole `.ci/run` on a fresh clone of commit 8f2c452, with
+an empty HOME, took 1,120 s (19 minutes) on 8 cores, against a 30-minute aim. signoff ran the short benches first and
 the six convert runs (three mismatch samples and three corners) side by side after them.
 
 The gate_conductance bench has no row, so `signoff run` leaves it out. It is a design review run,

@@ -12,6 +12,7 @@ would resolve it.
 ## Fix
 The offset bench sets `.options trtol=1`. The convert bench keeps the default: there a wrong
 decision near the threshold is absorbed by the redundancy of the next stage, and the calibrated
-codes of every convert run lie within 0.04 LSB of their best-fit lines. The offset ramp rises in
+codes lie within 0.04 LSB of their best-fit lines in every convert run made (signoff sim at tt, ss
+and ff and on the three tt samples, schematic). The offset ramp rises in
 steps of 0.25 mV within 8 mV of zero, and a down ramp flipped in the same step as the up ramp, so
 the bench takes the up ramp alone.

@@ -15,5 +15,7 @@ The bench uses a print step of 10 ns and ngspice's default tolerances, so the st
 clock edges and the settling. A 1.3 us slice went from 4,788 to 3,024 time points. About 300 of
 the 400 points left in each period sit within 2 ns of the four clock edges, where the ctrl gates,
 the comparators and the switch transients all move. Relaxing vntol, abstol or trtol gave no
-further gain. A whole run now takes about 13 CPU minutes at tt and 17 at ss on this machine with
-other runs beside it, which is still over the budget.
+further gain (scratch runs of the same deck at tt, schematic). A whole run now takes about
+13.5 CPU minutes at tt (3,235 s of user time for `signoff sim ... convert --corner tt`, four runs
+side by side) and about 19 minutes of wall time at ss beside seven other runs, which is still over
+the budget.
