@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl test check signoff convert threshold-shift clean
+.PHONY: all rtl test check signoff convert threshold-shift crossings clean
 
 all: rtl
 
@@ -30,6 +30,13 @@ convert: rtl
 # design review: both comparator thresholds moved by +47 mV and -47 mV, in patched copies
 threshold-shift: rtl
 	tests/threshold_shift.sh
+
+# design review: each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+crossings: rtl
+	signoff sim benches/crossings.toml bias_startup comp_offset ota_gain mdac_settle ota_loop \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/short
+	signoff sim benches/crossings.toml convert --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/convert
 
 clean:
 	rm -rf $(BUILD)

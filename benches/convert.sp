@@ -56,11 +56,16 @@ aout [d_sel d_zero_a d_zero_b d_force_a d_force_b d_force_val]
 + [sel_in zero_a zero_b force_a force_b force_val] to_ctrl
 .model to_ctrl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)
 
+* KLU is faster than SPARSE 1.3 on this transient.
+.options klu
+
 .save v(vinp) v(vinn) v(vdd) i(vdd) v(da) v(dbq)
 .save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b)
 
 .control
 set num_threads=1
+* The XSPICE devices would drop trtol to 1 for the whole circuit: keep the default of 7.
+set xtrtol=7
 * The print step also caps the internal step, so it is kept well above the edge steps.
 tran 10n 26.6u
 

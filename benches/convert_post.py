@@ -19,16 +19,21 @@ def main(run_dir):
         raise ValueError(f"{len(normal)} normal records for {len(expected)} levels")
 
     radix_a, radix_b = calibration.measure_radices(*calibration_records)
+    offset_lsb = calibration.measure_offset(*calibration_records[:2], radix_a, radix_b)
     vin = [levels[frame] for frame in expected]
-    values = [calibration.code_value(bits, radix_a, radix_b) for bits in normal]
-    residuals, slope, offset = linearity.best_fit_error(vin, values)
+    values = [calibration.code_value(bits, radix_a, radix_b, offset_lsb) for bits in normal]
+    codes = [calibration.code(bits, radix_a, radix_b, offset_lsb) for bits in normal]
+    residuals, slope, intercept = linearity.best_fit_error(vin, values)
 
     print(f"{'vin (V)':>9} {'code':>5} {'value':>9} {'error (LSB)':>12}  decisions d1..d16")
-    for level, bits, value, residual in zip(vin, normal, values, residuals):
-        code = calibration.code(bits, radix_a, radix_b)
+    for level, bits, value, residual, code in zip(vin, normal, values, residuals, codes):
         print(f"{level:9.4f} {code:5d} {value:9.3f} {residual:12.3f}  {''.join(map(str, bits))}")
-    print(f"best-fit line: {slope / 1024 * 1.2:.5f} of the ideal slope, offset {offset - 512:.2f} LSB")
+    print(f"best-fit line: {slope / 1024 * 1.2:.5f} of the ideal slope, offset {intercept - 512:.2f} LSB after removal")
     print(f"code_error_lsb = {linearity.worst_error(vin, values):.4f}")
+    print(f"offset_lsb = {offset_lsb:.2f}")
+    low, high = vin.index(min(vin)), vin.index(max(vin))
+    print(f"code_lowest_level = {codes[low]}")
+    print(f"code_highest_level = {codes[high]}")
     print(f"radix_a = {radix_a:.5f}")
     print(f"radix_b = {radix_b:.5f}")
 

@@ -8,6 +8,8 @@ PASSES = 12
 WINDOW_V = 0.64
 FULL_SCALE_V = 0.6
 CODES = 1024
+OFFSET_STEP_LSB = 0.25
+OFFSET_BITS = 12
 
 
 def weights(radix_a, radix_b, count=DECISIONS):
@@ -69,17 +71,40 @@ def measure_radices(cal_a_plus, cal_a_minus, cal_b_plus, cal_b_minus, passes=PAS
     return radix_a, radix_b
 
 
-def code_value(decisions, radix_a, radix_b):
-    """Unrounded code 512 + 512 (0.64/0.6) D / sum(w), before floor and clipping."""
+def lsb_per_unit(radix_a, radix_b):
+    """Code LSB per unit of D = sum of d_k w_k, with w_1 = 1."""
+    return CODES / 2 * (WINDOW_V / FULL_SCALE_V) / sum(weights(radix_a, radix_b))
+
+
+def measure_offset(cal_a_plus, cal_a_minus, radix_a, radix_b):
+    """Code of zero input in LSB, from the two stage-A calibration frames.
+
+    Both frames convert vcm, so with the measured weights their totals agree and their mean D_0 is
+    the converter's offset. It is returned in quarter LSB steps, as the 12-bit offset field of the
+    weight word carries it.
+    """
+    w = weights(radix_a, radix_b)
+    totals = [sum(a * b for a, b in zip(signs(record), w)) for record in (cal_a_plus, cal_a_minus)]
+    offset = (totals[0] + totals[1]) / 2 * lsb_per_unit(radix_a, radix_b)
+    steps = round(offset / OFFSET_STEP_LSB)
+    limit = 2 ** (OFFSET_BITS - 1)
+    if not -limit <= steps < limit:
+        raise ValueError(f"offset of {offset:.1f} LSB does not fit the {OFFSET_BITS}-bit field")
+    return steps * OFFSET_STEP_LSB
+
+
+def code_value(decisions, radix_a, radix_b, offset_lsb=0.0):
+    """Unrounded code 512 + 512 (0.64/0.6) (D - D_0) / sum(w), before floor and clipping."""
     w = weights(radix_a, radix_b)
     d = signs(decisions)
     total = sum(a * b for a, b in zip(d, w))
-    return CODES / 2 + CODES / 2 * (WINDOW_V / FULL_SCALE_V) * total / sum(w)
+    return CODES / 2 + total * lsb_per_unit(radix_a, radix_b) - offset_lsb
 
 
-def code(decisions, radix_a, radix_b):
+def code(decisions, radix_a, radix_b, offset_lsb=0.0):
     """The 10-bit output code: clip(floor(code_value), 0, 1023)."""
-    return min(max(math.floor(code_value(decisions, radix_a, radix_b)), 0), CODES - 1)
+    value = code_value(decisions, radix_a, radix_b, offset_lsb)
+    return min(max(math.floor(value), 0), CODES - 1)
 
 
 def ideal_code_value(vin_diff):

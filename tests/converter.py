@@ -4,9 +4,10 @@ VREF = 0.64
 
 
 class Converter:
-    def __init__(self, gain_a=1.8, gain_b=1.8, step_a=0.8 * VREF, step_b=0.8 * VREF):
+    def __init__(self, gain_a=1.8, gain_b=1.8, step_a=0.8 * VREF, step_b=0.8 * VREF, offset=0.0):
         self.gain = (gain_a, gain_b)
         self.step = (step_a, step_b)
+        self.offset = offset   # differential, at the input of stage A
 
     def radices(self):
         """r_A = w1/w2 and r_B = w2/w3 of this converter."""
@@ -25,8 +26,9 @@ class Converter:
         return decisions
 
     def convert(self, vin):
-        return self.run(vin)
+        return self.run(vin + self.offset)
 
     def calibration(self):
         """The four forced records: A+, A-, B+, B- at zero input."""
-        return [self.run(0.0, 0, 1), self.run(0.0, 0, 0), self.run(0.0, 1, 1), self.run(0.0, 1, 0)]
+        return [self.run(self.offset, 0, 1), self.run(self.offset, 0, 0),
+                self.run(0.0, 1, 1), self.run(0.0, 1, 0)]

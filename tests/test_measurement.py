@@ -82,6 +82,35 @@ def test_code_mapping_floor_and_clip():
     assert calibration.code_value(top, 1.8, 1.8) == pytest.approx(512 + 512 * 0.64 / 0.6)
 
 
+# OFFSET
+
+@pytest.mark.parametrize("offset_v", [0.0102, -0.0102, 0.0037])
+def test_offset_is_measured_in_either_sign(offset_v):
+    converter = Converter(gain_a=1.77, gain_b=1.82, offset=offset_v)
+    radix_a, radix_b = calibration.measure_radices(*converter.calibration())
+    a_plus, a_minus, _, _ = converter.calibration()
+    offset_lsb = calibration.measure_offset(a_plus, a_minus, radix_a, radix_b)
+    assert offset_lsb == pytest.approx(offset_v / 0.6 * 512, abs=0.25 + RESOLUTION_LSB)
+    assert offset_lsb % calibration.OFFSET_STEP_LSB == 0
+
+
+@pytest.mark.parametrize("offset_v, level, clipped", [(-0.0102, -0.59, 0), (0.0102, 0.59, 1023)])
+def test_offset_removal_keeps_the_end_codes(offset_v, level, clipped):
+    converter = Converter(offset=offset_v)
+    radix_a, radix_b = calibration.measure_radices(*converter.calibration())
+    offset_lsb = calibration.measure_offset(*converter.calibration()[:2], radix_a, radix_b)
+    decisions = converter.convert(level)
+    assert calibration.code(decisions, radix_a, radix_b) == clipped
+    removed = calibration.code_value(decisions, radix_a, radix_b, offset_lsb)
+    assert removed == pytest.approx(calibration.ideal_code_value(level), abs=0.25 + RESOLUTION_LSB)
+    assert calibration.code(decisions, radix_a, radix_b, offset_lsb) == math.floor(removed)
+
+
+def test_offset_beyond_its_field_fails():
+    with pytest.raises(ValueError, match="12-bit"):
+        calibration.measure_offset([1] * 16, [1] * 16, 1.8, 1.8)
+
+
 # FAULTS THE MEASUREMENT MUST SHOW
 
 def test_doubled_weight_is_caught():
