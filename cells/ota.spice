@@ -48,4 +48,24 @@ XMBRr bdr vfref btr btr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XMBDr bdr bdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
 XMBMr grep bdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
 
+* BOOSTER COMPENSATION
+* The boosters crossed over near their mirror doublet and the fold-node pole (23 to 40 deg of
+* margin). Load capacitance on each booster output brings the crossing down. The replica loop is off
+* the signal path, so it takes the larger load.
+XCBp0 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBp1 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBn0 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBn1 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr0 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr1 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr2 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr3 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr4 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr5 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr6 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr7 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr8 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr9 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBr10 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+
 .ends ota

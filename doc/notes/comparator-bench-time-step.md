@@ -13,6 +13,9 @@ would resolve it.
 The offset bench sets `.options trtol=1`. The convert bench keeps the default: there a wrong
 decision near the threshold is absorbed by the redundancy of the next stage, and the calibrated
 codes lie within 0.04 LSB of their best-fit lines in every convert run made (signoff sim at tt, ss
-and ff and on the three tt samples, schematic). The offset ramp rises in
-steps of 0.25 mV within 8 mV of zero, and a down ramp flipped in the same step as the up ramp, so
-the bench takes the up ramp alone.
+and ff and on the three tt samples, schematic). The offset bench first
+used a slow ramp in 0.25 mV steps, which cost 36 CPU-s a run and 90 runs in CI. It now searches by
+successive approximation: after each decision the held input moves by half the last step, nine
+decisions over plus and minus 20.4 mV with a last step of 0.08 mV, in 6 to 8 CPU-s a run. On the 30
+tt samples the offsets agree with the ramp's within 0.15 mV (schematic, signoff sim at tt with both
+benches).

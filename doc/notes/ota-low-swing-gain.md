@@ -16,6 +16,6 @@ Each NMOS cascode gets a small single-ended booster that holds its fold node at 
 fold voltage, and the replica makes vbias for the CMFB, so the balanced current does not depend on
 the fold voltage. The least gain over the swing is 78.3 dB at tt, 75.4 dB at ss and 71.6 dB at ff
 (ota_gain, schematic). ff keeps the smallest margin, because the sink runs at about 0.13 V of
-drain voltage at 125 C. The boosters are inside the amplify loop, and their doublets are not yet
-checked by a loop-gain run (ota_loop is later work). The residue at ss is within 0.0003 mV of
+drain voltage at 125 C. The boosters are inside the amplify loop. Their local loops are taken by ota_loop, which
+first found them short of margin (see the note on booster phase margin). The residue at ss is within 0.0003 mV of
 its final value 100 ns into the amplify phase (mdac_settle, schematic).
