@@ -1,15 +1,36 @@
+SHELL := /bin/bash
 PYTHON ?= python3
+# cores this make may use, which taskset narrows
+JOBS ?= $(shell nproc)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 
-.PHONY: all rtl test check signoff convert threshold-shift crossings clean
+.PHONY: all rtl layout extracted plots test check signoff convert threshold-shift crossings clean
 
-all: rtl
+all: rtl extracted
 
 rtl: $(BUILD)/rtl/sequencer
 
 $(BUILD)/rtl/sequencer: rtl/sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: $(BUILD)/layout/mdac.gds
+
+$(BUILD)/layout/mdac.gds: $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/mdac.py $@
+
+# Magic's netlist, then equal fingers merged for the simulations
+extracted: $(BUILD)/merged/mdac.spice
+
+$(BUILD)/merged/mdac.spice: $(BUILD)/layout/mdac.gds layout/merge_fingers.py
+	signoff extract -D merged= signoff/mdac.toml mdac
+	mkdir -p $(BUILD)/merged
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/mdac.spice $@
+
+# the layout picture of the datasheet and README
+plots: layout
+	$(LAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/mdac.gds mdac doc/mdac_layout.png 500
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,8 +40,13 @@ test: rtl
 # every configuration whole, then the measurement code's tests
 check: signoff test
 
-signoff: rtl
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+# The configurations run side by side, each into its own log, printed when both are done.
+signoff: rtl extracted
+	@status=0; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config > $(BUILD)/$$(basename $$config .toml).log 2>&1 & done; \
+	for config in $(CONFIGS); do wait -n || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the typical conversion, with its table of levels, codes and errors
 convert: rtl

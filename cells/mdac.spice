@@ -122,14 +122,4 @@ XMDPN sn dacp vrefn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 XMDNP sp dacn vrefn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ C_S follows the reference in a few ns
 XMDNN sn dacn vrefp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ C_S follows the reference in a few ns
 
-* WIRE LOADS
-cw_outp outp vss 20f  $ wire
-cw_outn outn vss 20f  $ wire
-cw_topp topp vss 10f  $ wire
-cw_topn topn vss 10f  $ wire
-cw_sp sp vss 15f  $ wire
-cw_sn sn vss 15f  $ wire
-cw_fp fp vss 15f  $ wire
-cw_fn fn vss 15f  $ wire
-
 .ends mdac

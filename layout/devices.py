@@ -354,6 +354,41 @@ def mosfet(layout, kind, w, l, fingers=1, gate="bottom", dummies=False, body=Tru
     return cell, result
 
 
+# MIM CAPACITOR
+
+MIM_PLATE = 500         # met3 bottom plate past capm
+MIM_INSET = 300         # met4 top plate inside capm
+MIM_CUT_PITCH = 1000
+VIA3 = 200
+
+
+def mim(layout, side):
+    """sky130_fd_pr__cap_mim_m3_1 with a square capm of side um, as its own cell.
+
+    Returns (cell, terminals) with terminals {"top" (met4), "bottom" (met3)} -> db.DBox in um,
+    the lower left corner of capm at the origin.
+    """
+    size = nm(side)
+    drawing = Drawing()
+    drawing.add("capm", 0, 0, size, size)
+    bottom = drawing.add("met3", -MIM_PLATE, -MIM_PLATE, size + MIM_PLATE, size + MIM_PLATE)
+    top = drawing.add("met4", MIM_INSET, MIM_INSET, size - MIM_INSET, size - MIM_INSET)
+    enclosure = CUTS[("met3", "met4")][4][0]
+    count = (size - 2 * (MIM_INSET + enclosure) - VIA3) // MIM_CUT_PITCH + 1
+    first = snap((size - (count - 1) * MIM_CUT_PITCH - VIA3) // 2)
+    for i in range(count):
+        for j in range(count):
+            x, y = first + i * MIM_CUT_PITCH, first + j * MIM_CUT_PITCH
+            drawing.add("via3", x, y, x + VIA3, y + VIA3)
+    result = {"top": um(top), "bottom": um(bottom)}
+    name = _name("cap_mim_m3_1", side)
+    if layout.has_cell(name):
+        return layout.cell(name), result
+    cell = layout.create_cell(name)
+    drawing.insert(layout, cell)
+    return cell, result
+
+
 def _coords(box):
     return box.left, box.bottom, box.right, box.top
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into one device each.
+"""Merge the equal parallel fingers of an extracted netlist into one device with a multiplier each.
 
 usage: merge_fingers.py EXTRACTED MERGED
 """
 
 import sys
 
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AVERAGED = ("ad", "as", "pd", "ps")
 
 
 def logical_lines(text):
@@ -47,11 +47,13 @@ def is_mosfet(tokens):
 
 
 def merge(text):
-    """The netlist with parallel MOSFET fingers and parallel capacitors merged.
+    """The netlist with equal parallel MOSFET fingers and parallel capacitors merged.
 
-    Fingers are parallel when model, gate, body and length agree and the two diffusion nets are the
-    same pair in either order. Their widths and junction areas and perimeters add up. Capacitors
-    between the same two nets add up. Every other line is kept as it is.
+    Fingers are merged when model, gate, body, width and length agree and the two diffusion nets
+    are the same pair in either order. They become one device of the finger's width with m set to
+    their count, so the model keeps the bin and the narrow-width behaviour of one finger, and the
+    junction areas and perimeters are their mean. Capacitors between the same two nets add up.
+    Every other line is kept as it is.
     """
     out = []
     devices = {}
@@ -60,13 +62,16 @@ def merge(text):
         tokens = line.split()
         if tokens and is_mosfet(tokens):
             name, (drain, gate, source, body), model, parameters = parse_mosfet(line)
-            key = (model, gate, body, parameters["l"], frozenset((drain, source)))
+            if "m" in parameters:
+                raise ValueError(f"device already has a multiplier: {line!r}")
+            key = (model, gate, body, parameters["w"], parameters["l"], frozenset((drain, source)))
             if key in devices:
                 kept = devices[key]
-                for item in SUMMED:
+                kept[4] += 1
+                for item in AVERAGED:
                     kept[3][item] = kept[3].get(item, 0.0) + parameters.get(item, 0.0)
             else:
-                devices[key] = [name, (drain, gate, source, body), model, dict(parameters)]
+                devices[key] = [name, (drain, gate, source, body), model, dict(parameters), 1]
                 out.append(key)
         elif tokens and tokens[0][0] in "Cc" and len(tokens) == 4:
             try:
@@ -88,9 +93,11 @@ def merge(text):
     text_out = []
     for item in out:
         if isinstance(item, tuple):
-            name, nodes, model, parameters = devices[item]
-            values = " ".join(f"{key}={parameters[key]:.6g}" for key in parameters)
-            text_out.append(f"{name} {' '.join(nodes)} {model} {values}")
+            name, nodes, model, parameters, count = devices[item]
+            values = " ".join(f"{key}={parameters[key] / (count if key in AVERAGED else 1):.6g}"
+                              for key in parameters)
+            multiplier = f" m={count}" if count > 1 else ""
+            text_out.append(f"{name} {' '.join(nodes)} {model} {values}{multiplier}")
         elif isinstance(item, frozenset):
             name, first, second, value = capacitors[item]
             text_out.append(f"{name} {first} {second} {value:.6g}")
@@ -113,7 +120,7 @@ def main(source, target):
         text = handle.read()
     merged = merge(text)
     with open(target, "w") as handle:
-        handle.write(f"* merged from {source} by layout/merge_fingers.py, parallel fingers as one device\n")
+        handle.write(f"* merged from {source} by layout/merge_fingers.py, equal parallel fingers with m\n")
         handle.write(merged)
     count = sum(1 for line in logical_lines(text) if is_mosfet(line.split()))
     kept = sum(1 for line in logical_lines(merged) if is_mosfet(line.split()))

@@ -30,14 +30,16 @@ def test_parallel_fingers_merge_in_either_orientation():
     rows = devices(merged)
     assert len(rows) == 3
     first = dict(token.split("=") for token in rows[0][6:])
-    assert float(first["w"]) == 10
-    assert float(first["ad"]) == 3
-    assert float(first["pd"]) == 10
+    assert float(first["w"]) == 5
+    assert int(first["m"]) == 2
+    assert float(first["ad"]) == 1.5
+    assert float(first["pd"]) == 5
 
 
 def test_other_length_and_capacitor_units_stay_apart():
     rows = devices(merge_fingers.merge(NETLIST))
     assert any("l=1" in row for row in rows)
+    assert not any("m=" in token for row in rows[1:] for token in row)
     assert sum("sky130_fd_pr__cap_mim_m3_1" in row for row in rows) == 1
 
 
@@ -52,3 +54,5 @@ def test_cut_or_garbled_netlist_fails():
         merge_fingers.merge(NETLIST.replace(".ends cell\n", ""))
     with pytest.raises(ValueError, match="parse"):
         merge_fingers.merge(NETLIST.replace("w=5 l=1", "w=5u0 l=1"))
+    with pytest.raises(ValueError, match="multiplier"):
+        merge_fingers.merge(NETLIST.replace("w=5 l=1", "w=5 l=1 m=2"))
