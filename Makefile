@@ -30,7 +30,7 @@ $(BUILD)/merged/mdac.spice: $(BUILD)/layout/mdac.gds layout/merge_fingers.py
 
 # the layout picture of the datasheet and README
 plots: layout
-	$(LAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/mdac.gds mdac doc/mdac_layout.png 500
+	$(LAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/mdac.gds mdac doc/mdac_layout.png 400
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -25,7 +25,7 @@ has been made.
        3 mV, margin 24 mV.
      - conversion_typical on three mismatch samples (CI). The convert run at tt with both
        comparator thresholds moved by +47 mV and by -47 mV (``make threshold-shift``).
-       State: see `Runs for this table`_.
+       State: see `Runs for these tables`_.
    * - 2
      - serious
      - The window was as wide as full scale, so any residue offset clipped one end. With 5 mV of
@@ -42,7 +42,7 @@ has been made.
        gate sized at the top of the swing: sampling path 3 kOhm, feedback gate 9 kOhm.
      - The conductance sweep of each signal gate over 0.30 to 0.90 V at ss, -40 C, 1.62 V
        (bench gate_conductance). ota_loop and mdac_settle at a +FS residue at ss and -40 C.
-       State: see `Runs for this table`_.
+       State: see `Runs for these tables`_.
    * - 4
      - serious
      - CI counted six transistor conversions where the rows make nine (three samples, three
@@ -87,8 +87,77 @@ has been made.
      - The measurement code's tests: an ideal ramp fills all 1024 codes with near-zero INL
        (pytest, CI).
 
-Runs for this table
--------------------
+The first converter and the plan's changes after it (offset removal, the stability bench, the
+layout) were reviewed again in the same way. Each finding below was shown with a worked case or a
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 28 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - 10
+     - serious
+     - The converter's offset was +3.3, -8.7 and +8.2 LSB on the three tt mismatch samples, and
+       sample 2 coded -0.59 V as 0 (value -0.04), so the bottom codes were lost at one sigma.
+     - The two stage-A calibration frames convert a zero input, and their mean total D_0 is the
+       offset. The product code subtracts it in quarter LSB, and the weight word grows to 44 bits.
+     - offset_lsb and the codes of the end levels printed by every convert run (CI). Known-answer
+       tests of the offset in both signs (pytest, CI). The cocotb check of the offset word is not
+       built yet.
+   * - 11
+     - serious
+     - A convert run took 14 to 17 CPU minutes where 8 were planned, and a fresh clone's CI took
+       1,479 s on 8 cores, about 79 of the 120 minutes on a 2-core machine before the extracted
+       stage and the model were added.
+     - KLU and ``xtrtol=7`` in the convert bench. The stage is signed off on its own extraction with
+       equal fingers merged. The comparator offset bench searches by successive approximation.
+     - CPU time of an extracted convert run, CI's wall time on 8 cores and on 2, in the README.
+       State: see `Runs for these tables`_.
+   * - 12
+     - serious
+     - The agreement could not fail for a wrong model, because both sides calibrate and fit a line.
+     - Both sides decode with the nominal radix and without offset removal or line fit, and the
+       radix difference is printed beside the agreement.
+     - model_agreement. Not built yet (the model is later work).
+   * - 13
+     - serious
+     - The loops close inside the listed mdac cell, which signoff supplies, so a plain deck cannot
+       insert a probe, and after extraction each loop is one flat net.
+     - ota_loop is a command bench that flattens the listed cell, splits the named net at its gate
+       terminals and inserts a Tian probe.
+     - ota_phase_margin, cmfb_phase_margin and booster_phase_margin (CI, extracted). Known answers
+       through ngspice (pytest, CI). State: see `Runs for these tables`_.
+   * - 14
+     - moderate
+     - A block deck draws other mismatch than adc_core at the same seed, so the model cannot
+       reproduce a mismatch sample of the convert run.
+     - The agreement is judged on the nominal runs of every corner.
+     - model_agreement at tt, ss and ff. Not built yet.
+   * - 15
+     - moderate
+     - Trim and weight words of 32 bits lost the offset, so a trimmed part clipped again.
+     - 44-bit words: two 16-bit inverse radices and a 12-bit offset in quarter LSB.
+     - The product code carries the 12-bit offset (pytest, CI). The trim procedure and the cocotb
+       bench with use_trim are not built yet.
+   * - 16
+     - moderate
+     - Under a layout fault a bench reaches only nets labelled in the top cell, and ota_gain and
+       ota_loop probe nets that are no ports.
+     - Every port and every net a bench probes or splits is labelled on metal in the top cell.
+     - The planted layout fault fails LVS, not a crash (CI, faults of signoff/mdac.toml).
+   * - 17
+     - moderate
+     - Nothing showed that bias_startup can fail.
+     - The start-up device xn_kick is left out of a copy as a planted circuit fault.
+     - The fault no_startup (CI, faults of signoff/gilt_radix.toml).
+
+Runs for these tables
+---------------------
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, run from
 the project's root.

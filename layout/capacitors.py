@@ -2,13 +2,13 @@ import sys
 
 import klayout.db as db
 
-from layers import label, layer
+import devices
+from layers import label, layer, write_block
 
 # UNIT
 SIDE = 3.52             # capm square
 PLATE = 0.5             # met3 bottom plate past capm
 INSET = 0.3             # met4 top plate inside capm
-CUT_PITCH = 1.0         # via3 inside capm
 PITCH = 5.36            # unit to unit, both directions
 
 # Magic keeps any met3 that is not the plate itself, even of the same net, 1.34 um from capm (capm.11).
@@ -100,14 +100,9 @@ class Array:
         return self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def mim(self, x, y):
-        """Unit with capm at (x, y) lower left: met3 plate, capm, via3 grid and met4 top plate."""
-        self.box("capm", x, y, x + SIDE, y + SIDE)
-        self.box("met3", x - PLATE, y - PLATE, x + SIDE + PLATE, y + SIDE + PLATE)
-        self.box("met4", x + INSET, y + INSET, x + SIDE - INSET, y + SIDE - INSET)
-        first = (SIDE - 2 * CUT_PITCH) / 2
-        for i in range(3):
-            for j in range(3):
-                self.square("via3", x + first + i * CUT_PITCH, y + first + j * CUT_PITCH, 0.2)
+        """Unit with capm at (x, y) lower left."""
+        unit, _ = devices.mim(self.layout, SIDE)
+        self.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
     def short(self, x, y):
         """Ties the top plate of the unit at (x, y) to its bottom plate through a via3 in the top margin."""
@@ -221,19 +216,13 @@ def draw(layout):
     return cell, pins
 
 
+
 def main(path):
     groups = check_centroids(floorplan())
     for (top, bottom), (count, sum_x, sum_y, spread) in sorted(groups.items()):
         print(f"{top:5s} {bottom:5s} units {count:2d}  column sum {sum_x:3d}  row sum {sum_y:3d}  "
               f"centroid ({sum_x / count:.2f}, {sum_y / count:.2f})  mean squared radius {spread / count:.2f}")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"caps {box.width():.2f} x {box.height():.2f} um")
-    for net, shapes in sorted(pins.items()):
-        print(net, " ".join(f"{name}@({shape.center().x:.2f},{shape.center().y:.2f})" for name, shape in shapes))
+    write_block(draw, path)
 
 
 if __name__ == "__main__":

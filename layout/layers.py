@@ -43,3 +43,15 @@ def label(layout, cell, name, box, net):
     cell.shapes(layout.layer(number, PIN_PURPOSE[name])).insert(box)
     text = db.DText(net, box.center().x, box.center().y)
     cell.shapes(layout.layer(number, LABEL_PURPOSE[name])).insert(text)
+
+
+def write_block(draw, path):
+    """Draw one block alone into path, for checking it apart from the stage, and list its pins."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, pins = draw(layout)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um")
+    for net, shapes in sorted(pins.items()):
+        print(net, " ".join(f"{name}@({shape.center().x:.2f},{shape.center().y:.2f})" for name, shape in shapes))

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 import devices
-from layers import label, layer
+from layers import label, layer, write_block
 
 KINDS = {"n": "nfet_01v8", "nl": "nfet_01v8_lvt", "p": "pfet_01v8"}
 
@@ -659,12 +659,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    for net, shapes in pins.items():
-        for name, box in shapes:
-            print(f"{net:6} {name} {box}")
-    print("size", cell.dbbox(), "ota", layout.cell("ota").dbbox())
-    if len(sys.argv) > 1:
-        layout.write(sys.argv[1])
+    write_block(draw, sys.argv[1] if len(sys.argv) > 1 else "ota_cmfb.gds")

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 import devices
-from layers import label, layer
+from layers import label, layer, write_block
 
 WIDTH = 58.12           # as the capacitor array, so the top pins can line up with its stubs
 MARGIN = 1.0
@@ -493,16 +493,6 @@ def draw(layout):
     return cell, pins
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"switches {box.width():.2f} x {box.height():.2f} um")
-    for net, shapes in sorted(pins.items()):
-        print(net, " ".join(f"{name}@({shape.center().x:.2f},{shape.center().y:.2f})" for name, shape in shapes))
-
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "switches.gds")
+    write_block(draw, sys.argv[1] if len(sys.argv) > 1 else "switches.gds")
