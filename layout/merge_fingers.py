@@ -52,7 +52,9 @@ def merge(text):
     Fingers are merged when model, gate, body, width and length agree and the two diffusion nets
     are the same pair in either order. They become one device of the finger's width with m set to
     their count, so the model keeps the bin and the narrow-width behaviour of one finger, and the
-    junction areas and perimeters are their mean. Capacitors between the same two nets add up.
+    junction areas and perimeters are their mean. The kit's mult is set to the same count, because
+    the models scale their mismatch by the gate area times mult, and m alone would give the merged
+    device the mismatch of a single finger. Capacitors between the same two nets add up.
     Every other line is kept as it is.
     """
     out = []
@@ -62,7 +64,7 @@ def merge(text):
         tokens = line.split()
         if tokens and is_mosfet(tokens):
             name, (drain, gate, source, body), model, parameters = parse_mosfet(line)
-            if "m" in parameters:
+            if "m" in parameters or "mult" in parameters:
                 raise ValueError(f"device already has a multiplier: {line!r}")
             key = (model, gate, body, parameters["w"], parameters["l"], frozenset((drain, source)))
             if key in devices:
@@ -96,7 +98,7 @@ def merge(text):
             name, nodes, model, parameters, count = devices[item]
             values = " ".join(f"{key}={parameters[key] / (count if key in AVERAGED else 1):.6g}"
                               for key in parameters)
-            multiplier = f" m={count}" if count > 1 else ""
+            multiplier = f" m={count} mult={count}" if count > 1 else ""
             text_out.append(f"{name} {' '.join(nodes)} {model} {values}{multiplier}")
         elif isinstance(item, frozenset):
             name, first, second, value = capacitors[item]

@@ -1,5 +1,5 @@
 // Frame sequencer of the two-stage algorithmic converter: phase slots, calibration frames and the decision record.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module sequencer (
     input  logic        p1,

@@ -32,6 +32,7 @@ def test_parallel_fingers_merge_in_either_orientation():
     first = dict(token.split("=") for token in rows[0][6:])
     assert float(first["w"]) == 5
     assert int(first["m"]) == 2
+    assert int(first["mult"]) == 2
     assert float(first["ad"]) == 1.5
     assert float(first["pd"]) == 5
 
