@@ -159,35 +159,109 @@ run.
 Runs for these tables
 ---------------------
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, run from
-the project's root.
+Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 11d66f9. In them the
+MDAC stages are extracted (fingers merged, see the README), and the comparators, the bias and ctrl
+are schematics with junction areas and estimated wire loads. Every command runs from the project's
+root.
 
-* Finding 1. ``signoff sim signoff/gilt_radix.toml convert --corner tt`` gave worst code errors of
-  0.0216, 0.0385 and 0.0380 LSB on the three fixed-seed mismatch samples (limit 1 LSB).
-  ``make threshold-shift`` moved both comparator thresholds by +47 mV and then by -47 mV in
-  patched copies of the project, at tt. The codes stayed within 0.029 LSB and 0.021 LSB of their
-  best-fit lines, with radices of 1.7998 and 1.7994, and of 1.7995 and 1.7995.
-* Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` swept each signal
-  gate over 0.30 to 0.90 V at 1.62 V and -40 C (r_insampler_kohm and r_comparator_kohm). The
-  insampler, which is both the sampling gate of C_S or C_F and the feedback gate, has at most
-  5.54 kOhm. Two of them in parallel serve the
-  0.97 pF of a side, so the sampling path is 2.8 kOhm against its 3 kOhm budget, and the feedback
-  gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm into at
-  most 53 fF, a time constant of 8 ns in a 115 ns phase. The ota_loop bench is not built, so the
-  phase margin at +FS is not measured yet.
-* Finding 5. ``signoff sim signoff/gilt_radix.toml mdac_settle --corner ss`` gave 0.0003 mV at -40 C
-  and 0.0002 mV at 125 C, 100 ns into the amplify phase (limit 0.6 mV). The largest step that the
-  loop can make is a residue of -0.27 V followed by one of +0.57 V: with a gain of 1.8 and a DAC
-  step of 0.512 V no sequence puts a larger residue of opposite sign two half periods before a
-  full-scale one, and the bench forces exactly that sequence in both signs.
-* Finding 4. One convert run took about 13.5 CPU minutes at tt. The CI wall time is in the README.
-* Finding 7. ``signoff sim signoff/gilt_radix.toml convert --corner tt`` gave 1.69 mW for adc_core.
-* Finding 8. The same convert runs calibrate with vin held at +0.45 V and measure radices of
-  1.7993 to 1.7997 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated
-  the back end and given radices far from 1.8.
+* Finding 1. CI: worst code errors of 0.0728, 0.0626 and 0.0735 LSB on the three tt mismatch
+  samples (limit 1 LSB). ``make threshold-shift`` moved both comparator thresholds by +47 mV and
+  then by -47 mV in patched copies of the first converter, at tt and on the schematic. The codes
+  stayed within 0.029 LSB and 0.021 LSB of their best-fit lines, with radices of 1.7998 and
+  1.7994, and of 1.7995 and 1.7995. It was not run again on the extracted stage.
+* Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` (schematic) swept
+  each signal gate over 0.30 to 0.90 V at 1.62 V and -40 C. The insampler, which is both the
+  sampling gate of C_S or C_F and the feedback gate, has at most 5.54 kOhm. Two of them in parallel
+  serve the 0.97 pF of a side, so the sampling path is 2.8 kOhm against its 3 kOhm budget, and the
+  feedback gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm
+  into at most 53 fF, a time constant of 8 ns in a 115 ns phase. CI: ota_loop gives the stage loop
+  85.79 degrees at ss and -40 C as the worst of the plus and minus full-scale and mid-scale residue
+  (74.78 at ff, 81.60 at tt), and mdac_settle at ss stays 0.0456 mV from its final value at -40 C.
+* Finding 4. See finding 11.
+* Finding 5. CI: ``mdac_settle`` at ss gave 0.0456 mV at -40 C and 0.0448 mV at 125 C, 100 ns into
+  the amplify phase (limit 0.6 mV). The largest step that the loop can make is a residue of
+  -0.27 V followed by one of +0.57 V: with a gain of 1.8 and a DAC step of 0.512 V no sequence puts
+  a larger residue of opposite sign two half periods before a full-scale one, and the bench forces
+  exactly that sequence in both signs.
+* Finding 7. CI: 1.72 mW for adc_core at tt.
+* Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.8002
+  to 1.8005 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated the
+  back end and given radices far from 1.8.
 * Finding 9. ``python3 -m pytest tests`` covers the code mapping. An ideal ramp of 16,384 steps
   fills all 1024 codes with DNL and INL below 0.15 LSB.
+* Finding 10. CI: the offsets measured by the calibration are -1.25, -8.75 and -0.75 LSB on the
+  three tt samples, and every run codes -0.59 V as 8 and +0.59 V as 1015 after removal. The
+  sample that coded -0.59 V as 0 in the first converter now codes it as 8.
+* Finding 11. One convert run at tt took 349 to 465 CPU-s with the extracted stage and fingers
+  merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). CI took 737 s on 8 cores. The 2-core figure is in the README.
+* Finding 13. CI: ota_phase_margin 81.60 / 85.79 / 74.78, cmfb_phase_margin 80.46 / 86.59 /
+  74.39 and booster_phase_margin 59.08 / 58.91 / 59.42 degrees at tt / ss / ff on the extracted
+  stage. The first runs on the schematic found the boosters at 22.9 to 47.5 degrees (see the note
+  on booster phase margin). The bench's known answer is 51.90 degrees on a test loop of 51.90
+  degrees by hand.
+* Finding 16. CI: the planted layout fault (via stacks on the OTA's inputs started a level high)
+  fails LVS with the top plates unmatched, and the faults check of signoff/mdac.toml passes.
+* Finding 17. CI: the planted circuit fault no_startup fails bias_startup. Run by hand on a patched
+  copy it gave start_us = 999.01 at tt and ss and 21.38 at ff.
 
-Not run yet: the sndr row and the noise factor (finding 6), the flow's power report (finding 7)
-and the cocotb check of the first forced frame (finding 8). They wait for the model and the rest
-of the logic, and stand in ``signoff/pending``.
+Not run yet: findings 6, 12 and 14 and the rest of 7, 8 and 15. They wait for the model, the rest
+of the logic, its flow and the trim procedure, and stand in ``signoff/pending``.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the ranges with
+``make crossings`` (corners in benches/crossings.toml). The MDAC benches and convert ran with the
+extracted stage (fingers merged), bias_startup and comp_offset on the schematic. comp_offset ran on
+the nominal comparator only. mdac_settle takes its row's temperatures, -40 and 125 C, at each crossing's process, supply and
+passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota_gain (dB)
+     - mdac_settle at -40 / 125 C (mV)
+     - ota_loop stage / CM / booster (deg)
+     - bias_startup (us)
+     - comp_offset, nominal (mV)
+     - convert code error (LSB) / power (mW)
+   * - ss_hot: ss, 1.62 V, 125 C, passives high
+     - 72.14
+     - 0.0456 / 0.0448
+     - 83.02 / 81.34 / 61.29
+     - 0.0044
+     - 0.0065
+     - 0.0649 / 1.61
+   * - ff_hot_low: ff, 1.62 V, 125 C, passives low
+     - 69.51
+     - 0.0626 / 0.0655
+     - 75.14 / 75.21 / 59.59
+     - 0
+     - 0.0065
+     - 0.0337 / 2.36
+   * - ff_cold_high: ff, 1.98 V, -40 C, passives low
+     - 78.80
+     - 0.0626 / 0.0652
+     - 79.86 / 81.20 / 57.07
+     - 0.0068
+     - 0.0065
+     - 0.1995 / 1.98
+   * - ss_passives_low: ss, 1.62 V, -40 C, passives low
+     - 76.02
+     - 0.0626 / 0.0742
+     - 78.94 / 81.82 / 57.40
+     - 0.0028
+     - 0.0065
+     - 0.125 / 1.50
+   * - ff_passives_high: ff, 1.98 V, 125 C, passives high
+     - 72.58
+     - 0.0458 / 0.0478
+     - 82.92 / 80.35 / 61.28
+     - 0.0073
+     - 0.0065
+     - 0.0493 / 2.09
+
+Every block works and meets its row at every crossing, and ctrl, which has no bench of its own,
+works in every convert run. The least margins are the OTA gain of 69.51 dB at ff, 125 C and
+1.62 V and the booster margin of 57.07 degrees at ff, -40 C and 1.98 V. No case was added as a row.

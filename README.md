@@ -7,6 +7,8 @@ gain is below 2, so a wrong comparator decision stays inside the conversion wind
 and capacitor mismatch change only the radix of each stage. In calibration mode the converter
 forces each stage's decision with zero input and digitizes the residue, which measures the two
 radices, and the output code is the sum of the decisions weighted by products of those radices.
+The two stage-A calibration frames also give the converter's offset, which the product code
+subtracts.
 
 ```
                  vinp, vinn (aux input of stage A)
@@ -54,26 +56,60 @@ before. A reset leaves
 the sequencer ready for a calibration frame, and every reset calibrates (four forced frames: A +1,
 A -1, B +1, B -1) before normal frames start. A rising edge of cal_start asks for one more.
 
+## Layout of the MDAC stage
+
+One MDAC stage is drawn by a Python klayout.db script, `layout/mdac.py`, with the OTA and its
+CMFB switches at the bottom, the row of signal switches above them, and the capacitor array on top.
+The stage is 68.56 um by 195.16 um (13,381 um2). `make layout` writes `build/layout/mdac.gds`,
+which is not committed.
+
+![MDAC stage](doc/mdac_layout.png)
+
+- The 72 signal units of 27 fF (C_S 16 and C_F 20 a side) and the CMFB's 6 sense units sit in a
+  9 x 9 array with a ring of 40 dummy units on vss. Columns run P N N P C N P P N, each column the
+  mirror of its partner with p and n swapped, so every group has its centroid at the array centre.
+  The script checks that on every run.
+- The OTA's input pair is a cross-coupled quad with dummy fingers, and the two halves of the folded
+  cascode are mirrored about the stage's axis. The 15 booster compensation units lie over the PMOS
+  rows.
+- topp and topn come down from the array on mirrored met5 columns over a met4 vss sheet, which
+  keeps the aux inputs off the summing nodes (see the note on top-plate coupling).
+- Every port and every net that a bench probes or splits is labelled on metal in the top cell.
+
+`layout/devices.py` holds the MOSFET, via-stack, MIM and resistor functions. The OTA block places
+its channel tracks from a table of nets, and the switch row is wired by a small maze router.
+The picture is made by `make plots` (`layout/plot.py`) from the built GDS.
+
+signoff/mdac.toml judges the drawn stage alone: zero DRC errors in the kit's KLayout deck and in
+Magic's rules, an LVS match, and ota_dc_gain on the extracted stage at every corner. Magic's netlist
+has every finger as a device. The stage is simulated everywhere with the project's own extraction
+(`make extracted`), in which `layout/merge_fingers.py` merges equal parallel fingers into one
+device with m and mult set to their count and keeps every wire capacitor (see the note on the
+extracted run time). signoff checks that this netlist matches the schematic.
+
 ## Results
 
 Every locked row of the specification, with the figure, the run that made it and where it comes
-from. The transistor figures are from the schematic, with junction areas and estimated wire loads.
-Each was made by `signoff sim signoff/gilt_radix.toml BENCH --corner C` on the committed netlists,
-and CI makes the same figures again in `signoff run`. Mismatch rows use signoff's fixed seeds.
+from. Each figure is from the CI run of commit 11d66f9 (`.ci/run` on a fresh clone, see Run time),
+and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means the
+drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
+and ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix
+both, and signoff labels them schematic. Mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Figure | Corner | From | Run | State |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 66 dB | 78.26 / 75.36 / 71.57 dB | tt / ss / ff | schematic | ota_gain | met on the schematic; extracted pending (mdac_layout) |
-| mdac_settling | at most 0.6 mV | 0.0003 mV at -40 C, 0.0002 mV at 125 C | ss, 1.62 V | schematic | mdac_settle | met on the schematic; extracted pending (mdac_layout) |
-| comparator_offset | within 25 mV at 3 sigma | -4.13 / +4.13, -2.93 / +2.86, -7.74 / +7.96 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
+| ota_dc_gain | at least 66 dB | 76.69 / 76.35 / 71.03 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
+| mdac_settling | at most 0.6 mV | 0.0456 mV at -40 C, 0.0448 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
+| comparator_offset | within 25 mV at 3 sigma | -4.07 / +4.09, -2.90 / +2.84, -7.68 / +7.90 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
 | inl_over_temperature | at most 2 LSB | none | -40 and 125 C | model | not built | pending |
 | sndr | at least 58 dB | none | ss, 125 C | model | not built | pending |
-| power | at most 4 mW | 1.69 mW | tt | schematic | convert | met |
-| conversion_typical | at most 1 LSB | 0.0385 LSB (samples 0.0216 to 0.0385) | tt, 3 samples | schematic | convert | met |
-| conversion_corners | at most 1 LSB | 0.0210 / 0.0181 / 0.0298 LSB | tt / ss / ff | schematic | convert | met |
+| power | at most 4 mW | 1.72 mW | tt | extracted stages, other blocks schematic | convert | met |
+| conversion_typical | at most 1 LSB | 0.0735 LSB (samples 0.0626 to 0.0735) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
+| conversion_corners | at most 1 LSB | 0.1028 / 0.0706 / 0.0612 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
 | model_agreement | at most 1 LSB RMS | none | every corner | model | not built | pending |
-| ota_phase_margin | at least 60 deg | none | every corner | schematic | not built (ota_loop) | pending |
-| cmfb_phase_margin | at least 45 deg | none | every corner | schematic | not built (ota_loop) | pending |
+| ota_phase_margin | at least 60 deg | 81.60 / 85.79 / 74.78 deg | tt / ss / ff | extracted | ota_loop | met |
+| cmfb_phase_margin | at least 45 deg | 80.46 / 86.59 / 74.39 deg | tt / ss / ff | extracted | ota_loop | met |
+| booster_phase_margin | at least 45 deg | 59.08 / 58.91 / 59.42 deg | tt / ss / ff | extracted | ota_loop | met |
 | bias_startup | at most 5 us | 0 / 0.0089 / 0.0077 us | tt / ss / ff | schematic | bias_startup | met |
 | logic_bench | 0 failures | none | tt | RTL | not built (cocotb) | pending |
 | logic_reset | 0 unknown outputs | none | tt | RTL | not built | pending |
@@ -83,51 +119,74 @@ and CI makes the same figures again in `signoff run`. Mismatch rows use signoff'
 | sndr_stretch | at least 60 dB (stretch) | none | ss, 125 C | model | not built | printed only |
 | inl_stretch | at most 1 LSB (stretch) | none | -40 and 125 C | model | not built | printed only |
 
-The specification's OTA gain and settling rows ask for extracted transistors. Until the MDAC stage
-is drawn they are held on the schematic, and the layout stands in `signoff/pending`.
+The drawn stage alone (signoff/mdac.toml) passes DRC in both decks, LVS and the extraction check,
+and gives the same ota_dc_gain figures. Its whole run ends in SIGNOFF PASS. The run of
+signoff/gilt_radix.toml ends in SIGNOFF OPEN, every open item being a row of `signoff/pending`.
 
-Other figures of the convert runs (schematic): the measured radices are 1.7997 and 1.7994 at tt,
-1.7993 and 1.7996 at ss, 1.7997 and 1.7994 at ff. adc_core draws 0.98 mW at ss and 3.10 mW at ff.
-The logic's power is not in these figures, because it runs under d_cosim. Its flow is not built.
+Other figures of the same convert runs: the measured radices are 1.8005 and 1.8002 at tt, 1.8003
+and 1.8003 at ss, 1.8005 and 1.8004 at ff. The offsets measured by the calibration are 0, 0 and
+-0.25 LSB at tt, ss and ff and -1.25, -8.75 and -0.75 LSB on the three tt samples. Every run codes
+the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is removed. adc_core draws
+1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's
+power is not in these figures, because it runs under d_cosim. Its flow is not built.
+
+ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
+a comparator, with Tian's probe at the gates of the input pair, of the CMFB sinks and of each
+cascode, at plus and minus full-scale residue and mid-scale. Each figure above is the worst of the
+three residues. The same bench gives 51.90 degrees on a test loop whose margin is 51.90 degrees by
+hand (tests/test_loopgain.py).
 
 ### Run time
 
-One convert run (26.6 us, 13 frames) took about 13.5 CPU minutes at tt: `/usr/bin/time` gave
-3,235 s of user time for `signoff sim signoff/gilt_radix.toml convert --corner tt`, which ran the
-nominal case and the three mismatch samples side by side on 8 cores. The ss run took about 19
-minutes of wall time beside seven others. Both are over the 8 CPU-minute budget of a run, as the
-note on the convert run time explains. A whole `.ci/run` on a fresh clone of commit 8f2c452, with
-an empty HOME, took 1,120 s (19 minutes) on 8 cores, against a 30-minute aim. signoff ran the short benches first and
-the six convert runs (three mismatch samples and three corners) side by side after them.
+| What | Figure | Run |
+|---|---|---|
+| one convert run at tt, 26.6 us and 13 frames | 465 CPU-s beside five other simulations, 349 CPU-s on a quieter machine | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0`, extracted with fingers merged, on 11d66f9 and on the commit before it |
+| the same on Magic's netlist, every finger a device | 761 CPU-s | the same command before the merge |
+| the same on the schematic, SPARSE 1.3 and trtol 1 | 800 to 1,001 CPU-s | the first converter's deck |
+| `.ci/run` on 8 cores | 737 s wall, 5,165 CPU-s | fresh clone of 11d66f9, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | see below | fresh clone of 11d66f9, empty HOME |
+
+The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
+from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of
+the nine levels agreed within 0.06 LSB: two end levels took other decision paths, which the
+redundancy brings to values 0.058 LSB apart (signoff sim at tt, both decks, schematic). The comparator
+offset bench now searches by successive approximation in 6 to 8 CPU-s a run instead of 36. The two
+configurations run side by side in `make check`, and signoff starts the long convert runs first.
 
 The gate_conductance bench has no row, so `signoff run` leaves it out. It is a design review run,
 made with `signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`, and its figures are
-in the design review notes.
+in the design review notes. So are the crossing runs (`make crossings`).
 
 ## Use
 
 The sign-off tool `signoff` is needed. It is the project's sign-off, and only a run whose last line
-reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a whole run ends with
-SIGNOFF OPEN.
+reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a whole run of the
+converter's configuration ends with SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the MDAC stage into `build/layout/mdac.gds` |
+| `make extracted` | Extracts it with Magic through signoff and merges its fingers into `build/merged/mdac.spice` |
 | `make convert` | The typical conversion: calibration at transistor level, then the table of levels, codes and errors |
-| `make check` | The test command: builds the RTL, runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests |
+| `make check` | The test command: builds the RTL and the stage, runs `signoff run` whole on each configuration in `signoff/` side by side, then the pytest tests |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make threshold-shift` | Both comparator thresholds moved by +47 mV and by -47 mV, in patched copies of the project |
+| `make plots` | The layout picture in `doc/` |
 | `.ci/run` | What CI runs: installs the pip packages, prints `signoff/pending`, then `make check` |
 
-The tools come with the machine: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, the SKY130
-kit under `$PDK_ROOT` and signoff. `.ci/run` installs numpy and pytest with pip.
+The tools come with the machine: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, KLayout
+with its Python module (`$PYTHON_EXE`), Magic and Netgen (run by signoff), the SKY130 kit under
+`$PDK_ROOT` and signoff. `.ci/run` installs numpy and pytest with pip.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file: ota, cmfb, insampler, mdac, comparator, bias, ctrl and adc_core |
+| `layout/` | The klayout.db script of the MDAC stage and its blocks, the finger merge and the picture script |
 | `rtl/` | The sequencer |
-| `benches/` | ngspice testbenches, and the post script of the convert bench |
-| `gilt_radix/` | Measurement code: radix iteration, product code, code error, decision records |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, and the threshold-shift run |
-| `doc/` | The design review table and the notes on design failures |
+| `benches/` | ngspice testbenches, the convert post script, the ota_loop command and the crossing corners |
+| `gilt_radix/` | Measurement code: radix iteration, offset and product code, code error, decision records, netlist splitting and loop gain |
+| `signoff/` | The configurations, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, the threshold-shift run, and the planted faults in `tests/cases/` |
+| `doc/` | The design review table, the notes on design failures and the layout picture |
