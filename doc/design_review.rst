@@ -166,9 +166,9 @@ root.
 
 * Finding 1. CI: worst code errors of 0.0728, 0.0626 and 0.0735 LSB on the three tt mismatch
   samples (limit 1 LSB). ``make threshold-shift`` moved both comparator thresholds by +47 mV and
-  then by -47 mV in patched copies of the first converter, at tt and on the schematic. The codes
-  stayed within 0.029 LSB and 0.021 LSB of their best-fit lines, with radices of 1.7998 and
-  1.7994, and of 1.7995 and 1.7995. It was not run again on the extracted stage.
+  then by -47 mV in patched copies of commit 6dcebd8, at tt with the extracted stages. The codes
+  stayed within 0.134 LSB and 0.102 LSB of their best-fit lines, with radices of 1.8005 and
+  1.8003, and of 1.8003 and 1.8003 (0.029 and 0.021 LSB on the first converter's schematic).
 * Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` (schematic) swept
   each signal gate over 0.30 to 0.90 V at 1.62 V and -40 C. The insampler, which is both the
   sampling gate of C_S or C_F and the feedback gate, has at most 5.54 kOhm. Two of them in parallel

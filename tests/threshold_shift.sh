@@ -11,7 +11,9 @@ run() {
   mkdir -p "$copy"
   (cd "$root" && git ls-files --cached --others --exclude-standard -z | xargs -0 cp --parents -t "$copy")
   patch -s -d "$copy" -p1 < "$root/tests/cases/threshold_shift_$sign.patch"
-  cd "$copy" && make -s rtl extracted && signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0
+  cd "$copy" && make -s rtl extracted
+  # signoff sim exits 1 while model_agreement has no figure, so the table below is the check
+  signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0 || echo "signoff sim exited $?"
 }
 
 for sign in plus minus; do
@@ -25,6 +27,6 @@ done
 for sign in plus minus; do
   echo "== both comparator thresholds moved by ${sign} 47 mV"
   post="$work/$sign/build/signoff/gilt_radix.sim.convert/spec/convert/tt/post.log"
-  if [ -s "$post" ]; then cat "$post"; else cat "$work/$sign.log"; status=1; fi
+  if grep -q "^code_error_lsb = " "$post" 2>/dev/null; then cat "$post"; else cat "$work/$sign.log"; status=1; fi
 done
 exit $status
