@@ -19,3 +19,8 @@ further gain (scratch runs of the same deck at tt, schematic). A whole run now t
 13.5 CPU minutes at tt (3,235 s of user time for `signoff sim ... convert --corner tt`, four runs
 side by side) and about 19 minutes of wall time at ss beside seven other runs, which is still over
 the budget.
+
+The XSPICE devices had also lowered trtol to 1 for the whole circuit, and SPARSE 1.3 was the
+solver. The bench now runs KLU with `set xtrtol=7`, which took a schematic run at tt from 1,001 to
+409 CPU-s with the code values of the nine levels within 0.06 LSB of each other (signoff sim at tt,
+both decks). With the drawn stage see the note on the extracted run time.
