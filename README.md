@@ -144,7 +144,7 @@ hand (tests/test_loopgain.py).
 | the same on Magic's netlist, every finger a device | 761 CPU-s | the same command before the merge |
 | the same on the schematic, SPARSE 1.3 and trtol 1 | 800 to 1,001 CPU-s | the first converter's deck |
 | `.ci/run` on 8 cores | 737 s wall, 5,165 CPU-s | fresh clone of 11d66f9, empty HOME |
-| `.ci/run` on 2 cores (`taskset -c 0,1`) | see below | fresh clone of 11d66f9, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 2,207 s wall, 4,333 CPU-s | fresh clone of 11d66f9, empty HOME, the same figures |
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of
