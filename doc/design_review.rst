@@ -193,8 +193,8 @@ root.
   three tt samples, and every run codes -0.59 V as 8 and +0.59 V as 1015 after removal. The
   sample that coded -0.59 V as 0 in the first converter now codes it as 8.
 * Finding 11. One convert run at tt took 349 to 465 CPU-s with the extracted stage and fingers
-  merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). CI took 737 s on 8 cores and 2,207 s with ``taskset -c 0,1``, against a limit of
-  7,200 s.
+  merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). CI took
+  737 s on 8 cores and 2,207 s with ``taskset -c 0,1``, against a limit of 7,200 s.
 * Finding 13. CI: ota_phase_margin 81.60 / 85.79 / 74.78, cmfb_phase_margin 80.46 / 86.59 /
   74.39 and booster_phase_margin 59.08 / 58.91 / 59.42 degrees at tt / ss / ff on the extracted
   stage. The first runs on the schematic found the boosters at 22.9 to 47.5 degrees (see the note
