@@ -127,8 +127,8 @@ Other figures of the same convert runs: the measured radices are 1.8005 and 1.80
 and 1.8003 at ss, 1.8005 and 1.8004 at ff. The offsets measured by the calibration are 0, 0 and
 -0.25 LSB at tt, ss and ff and -1.25, -8.75 and -0.75 LSB on the three tt samples. Every run codes
 the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is removed. adc_core draws
-1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's
-power is not in these figures, because it runs under d_cosim. Its flow is not built.
+1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's power is not in these figures,
+because it runs under d_cosim. Its flow is not built.
 
 ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
 a comparator, with Tian's probe at the gates of the input pair, of the CMFB sinks and of each
@@ -151,7 +151,9 @@ from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, 
 the nine levels agreed within 0.06 LSB: two end levels took other decision paths, which the
 redundancy brings to values 0.058 LSB apart (signoff sim at tt, both decks, schematic). The comparator
 offset bench now searches by successive approximation in 6 to 8 CPU-s a run instead of 36. The two
-configurations run side by side in `make check`, and signoff starts the long convert runs first.
+configurations run side by side in `make check`, so the drawn stage's checks overlap the convert
+runs. signoff chooses the order of the runs within a configuration, and no setting of the project
+changes it.
 
 The gate_conductance bench has no row, so `signoff run` leaves it out. It is a design review run,
 made with `signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`, and its figures are
