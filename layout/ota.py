@@ -63,20 +63,34 @@ ROWS = [
     ("high", ["XMPB", "XMPR", "XMPF"], ["XMPINb", "XMPIPb"], ["XMBFr", "XMBRr", "XMBTr", "XMPD"]),
 ]
 
-# channel of each net's track, counted from the one above the bottom row
-CHANNELS = {
-    "foldp": 0, "foldn": 0, "vbias": 0, "cmfb": 0, "rrep": 0, "bdr": 0,
-    "outp": 1, "outn": 1, "gcasp": 1, "gcasn": 1, "bdp": 1, "bdn": 1, "vcasp": 1, "grep": 1,
-    "srcp": 2, "srcn": 2,
-    "tail": 3,
-    "ibias": 4, "vfref": 4, "inp": 4, "inn": 4, "btp": 4, "btn": 4, "btr": 4,
+# ROUTES
+# Track of each net as (channel, index), channels counted from the one above the bottom row and
+# tracks from the bottom of their channel.
+TRACKS = {
+    "foldp": (0, 0), "foldn": (0, 1), "vbias": (0, 2), "cmfb": (0, 3), "rrep": (0, 4), "bdr": (0, 5),
+    "outp": (1, 0), "outn": (1, 0), "gcasp": (1, 1), "gcasn": (1, 1), "bdp": (1, 2), "bdn": (1, 2),
+    "vcasp": (1, 3), "grep": (1, 4),
+    "srcp": (2, 0), "srcn": (2, 0),
+    "tail": (3, 0),
+    "ibias": (4, 0), "vfref": (4, 1), "inp": (4, 2), "btp": (4, 2), "btn": (4, 2), "inn": (4, 3), "btr": (4, 3),
 }
 MIN_CHANNEL = {3: 1500}  # nwell spacing between the vdd and tail wells
 
-# pin centres on the top edge, as fractions of the block width from the axis
-PINS = {"outp": -0.42, "cmfb": -0.25, "ibias": -0.12, "inp": -0.03, "inn": 0.03, "vbias": 0.2, "outn": 0.42}
+# pin centres on the top edge, nm from the axis
+PINS = {"outp": -26950, "cmfb": -16190, "ibias": -7940, "inp": -1925, "inn": 1920, "vbias": 12410, "outn": 26945}
 PROBED = ["gcasp", "gcasn", "grep", "vcasp", "vfref", "foldp", "foldn", "tail"]
 RAILS = ("vdd", "vss")
+
+# Every riser is centred on its terminal, plus the x offset (nm) given here where it would meet
+# another riser. A gate rises from the pad nearer the axis unless the device is in OUTER_GATES.
+OFFSETS = {
+    "XMNRC.s": 420, "XMPB.d": -230,
+    "XMNCp.d": 620, "XMNCp.s": 620, "XMNCn.d": -620, "XMNCn.s": -620,
+    "XMBFp.d": 400, "XMBFn.d": -400, "XMBRp.d": -440, "XMBRn.d": 440,
+    "XMPIPa.d": 420, "XMPINa.d": -420,
+    "XMOP.s": -420, "XMON.s": 420, "XMB.s": -420,
+}
+OUTER_GATES = {"XMPTb", "XMPF", "XMBTr", "XMBRp", "XMBRn", "XMPIPa", "XMPINa"}
 
 # BOOSTER COMPENSATION
 # MIM units as net: [(column, row)], columns counted out from the axis on the net's own side, rows up
@@ -89,6 +103,7 @@ MIM_UNITS = {
     "grep": [(column, row) for row in range(3) for column in range(4) if (column, row) != (3, 2)],
 }
 MIM_SIDES = {"gcasp": -1, "gcasn": 1, "grep": 1}
+DROPS = {"gcasp": -20720, "gcasn": 20720, "grep": 10000}    # x of each net's drop from its track to met4
 
 # WIRING (nm)
 GAP = 600               # cell to cell in a row
@@ -102,8 +117,7 @@ TRACK_PITCH = 500
 TRACK_MARGIN = 400
 VIA = 150
 VIA_END = 160           # via centre to the end of a riser
-VIA_MARGIN = 160        # via centre to the end of a met1 landing
-PIN_SLACK = 1500
+RISER_PITCH = WIRE + WIRE_SPACE
 PIN_LENGTH = 800
 MIM_PITCH = 5360        # Magic wants met3 of another plate 1.34 um from capm
 CAPM_CLEARANCE = 1400   # capm to met3 of another net
@@ -137,10 +151,17 @@ def placement(x, y, width, flip):
     return db.DTrans(db.DVector(x / 1000, y / 1000))
 
 
-def gate_pads(terms, trans):
-    """Both gate pads, the one nearer the axis first."""
+def device_terminals(name, nets, terms, trans):
+    """[(key, net, box nm)] of the drain, the gate pad that is routed and, unless tied to the body,
+    the source. nets: drain, gate, source, body."""
+    drain, gate, source, body = nets
     pads = [box_nm(terms[key].transformed(trans)) for key in ("g", "g_right")]
-    return sorted(pads, key=lambda box: abs(box.center().x))
+    pads.sort(key=lambda box: abs(box.center().x))
+    result = [(f"{name}.d", drain, box_nm(terms["d"].transformed(trans))),
+              (f"{name}.g", gate, pads[1] if name in OUTER_GATES else pads[0])]
+    if source != body:
+        result.append((f"{name}.s", source, box_nm(terms["s"].transformed(trans))))
+    return result
 
 
 def mirror_name(name):
@@ -148,107 +169,56 @@ def mirror_name(name):
     return name[:-1] + swap[name[-1]] if name[-1] in swap else name
 
 
-class Router:
+class Routes:
     """Met1 tracks in the channels between rows, joined to the terminals by met2 risers."""
 
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.risers = []        # (net, box)
-        self.tracks = {}        # channel -> [[(net, left, right)]]
-        self.plan = {}          # net -> (channel, index)
-        self.track_y = {}       # channel -> [centre]
-
-    def reserve(self, net, channel, left, right):
-        """Give net the lowest track of channel that is free from left to right."""
-        rows = self.tracks.setdefault(channel, [])
-        for index, row in enumerate(rows):
-            if all(right + TRACK_PITCH < start or left > end + TRACK_PITCH for _, start, end in row):
-                row.append((net, left, right))
-                self.plan[net] = (channel, index)
-                return
-        rows.append([(net, left, right)])
-        self.plan[net] = (channel, len(rows) - 1)
+    def __init__(self, layout, cell, tracks):
+        self.layout, self.cell, self.tracks = layout, cell, tracks
+        self.bottom = {}        # channel -> centre of its lowest track
+        self.xs = {}            # net -> [riser x]
 
     def height(self, channel):
-        return 2 * TRACK_MARGIN + max(0, len(self.tracks.get(channel, [])) - 1) * TRACK_PITCH
+        count = max([index + 1 for number, index in self.tracks.values() if number == channel], default=0)
+        return 2 * TRACK_MARGIN + max(0, count - 1) * TRACK_PITCH
 
     def place(self, channel, bottom):
-        count = len(self.tracks.get(channel, []))
-        self.track_y[channel] = [bottom + TRACK_MARGIN + index * TRACK_PITCH for index in range(count)]
+        self.bottom[channel] = bottom + TRACK_MARGIN
 
-    def add_riser(self, net, box):
-        self.risers.append((net, box))
-        self.cell.shapes(layer(self.layout, "met2")).insert(box)
-
-    def riser(self, net, low, high, y_from, y_to, prefer):
-        """A riser at the free x in [low, high] nearest prefer, between two via centres. Returns x."""
-        bottom, top = min(y_from, y_to) - VIA_END, max(y_from, y_to) + VIA_END
-        prefer = min(max(prefer, low), high)
-        for step in range(0, (high - low) // 10 + 2):
-            for x in (prefer + step * 10, prefer - step * 10):
-                x = x // 5 * 5
-                box = db.Box(x - WIRE // 2, bottom, x + WIRE // 2, top)
-                grown = box.enlarged(WIRE_SPACE, WIRE_SPACE)
-                if low <= x <= high and not any(grown.overlaps(other) for _, other in self.risers):
-                    self.add_riser(net, box)
-                    return x
-        raise RuntimeError(f"no room for a riser of {net} between x {low} and {high}, y {bottom} to {top}")
+    def track_y(self, net):
+        channel, index = self.tracks[net]
+        return self.bottom[channel] + index * TRACK_PITCH
 
     def via(self, x, y):
         half = VIA // 2
         self.cell.shapes(layer(self.layout, "via")).insert(db.Box(x - half, y - half, x + half, y + half))
 
-    def route(self, terminals, pins, top):
-        """Join every net's terminals and top-edge pins over its track.
+    def riser(self, net, x, y):
+        """met2 at x from height y to the net's track, with a via onto the track."""
+        track = self.track_y(net)
+        box = db.Box(x - WIRE // 2, min(y, track) - VIA_END, x + WIRE // 2, max(y, track) + VIA_END)
+        self.cell.shapes(layer(self.layout, "met2")).insert(box)
+        self.via(x, track)
+        self.xs.setdefault(net, []).append(x)
 
-        terminals: {net: [(layer, box or [alternative boxes])]} in nm, met1 landings or met2 stubs
-        that the riser continues. pins: {net: [(x low, x high)]}. Risers of the narrowest landings
-        are placed first. Returns {net: (pin stubs, track)} as boxes in nm.
-        """
-        xs = {net: [] for net in self.plan}
-        jobs = []
-        for net, entries in terminals.items():
-            for name, box in entries:
-                choices = box if isinstance(box, list) else [box]
-                jobs.append((max(choice.width() for choice in choices), net, name, choices))
-        for _, net, name, choices in sorted(jobs, key=lambda job: job[0]):
-            channel, index = self.plan[net]
-            track = self.track_y[channel][index]
-            if name == "met2":
-                box = choices[0]
-                x = box.center().x
-                self.add_riser(net, db.Box(x - WIRE // 2, min(box.bottom, track - VIA_END), x + WIRE // 2,
-                                           max(box.top, track + VIA_END)))
-            else:
-                for attempt, box in enumerate(choices):
-                    try:
-                        x = self.riser(net, box.left + VIA_MARGIN, box.right - VIA_MARGIN, box.center().y, track,
-                                       box.center().x)
-                        break
-                    except RuntimeError:
-                        if attempt == len(choices) - 1:
-                            raise
-                self.via(x, box.center().y)
-            self.via(x, track)
-            xs[net].append(x)
+    def land(self, key, net, box):
+        """A riser from a met1 landing, centred on it and moved by the key's offset."""
+        x = box.center().x // 5 * 5 + OFFSETS.get(key, 0)
+        self.riser(net, x, box.center().y)
+        self.via(x, box.center().y)
 
-        result = {}
-        for net, (channel, index) in self.plan.items():
-            track = self.track_y[channel][index]
-            stubs = []
-            for low, high in pins.get(net, []):
-                x = self.riser(net, low, high, track, top - VIA_END, (low + high) // 2)
-                self.via(x, track)
-                xs[net].append(x)
-                stubs.append(db.Box(x - WIRE // 2, top - PIN_LENGTH, x + WIRE // 2, top))
-            left, right = min(xs[net]) - VIA_END - 40, max(xs[net]) + VIA_END + 40
-            _, start, end = [entry for entry in self.tracks[channel][index] if entry[0] == net][0]
-            if left < start or right > end:
-                raise RuntimeError(f"the track of {net} runs past its plan")
-            wire = db.Box(left, track - TRACK // 2, right, track + TRACK // 2)
-            self.cell.shapes(layer(self.layout, "met1")).insert(wire)
-            result[net] = (stubs, wire)
-        return result
+    def pin(self, net, x, top):
+        """A riser from the track to the top edge. Returns the pin stub."""
+        self.riser(net, x, top - VIA_END)
+        return db.Box(x - WIRE // 2, top - PIN_LENGTH, x + WIRE // 2, top)
+
+    def draw_tracks(self):
+        """Each track from its outermost risers. Returns {net: track box}."""
+        wires = {}
+        for net, xs in self.xs.items():
+            y = self.track_y(net)
+            wires[net] = db.Box(min(xs) - VIA_END - 40, y - TRACK // 2, max(xs) + VIA_END + 40, y + TRACK // 2)
+            self.cell.shapes(layer(self.layout, "met1")).insert(wires[net])
+        return wires
 
 
 def make_device(layout, name, tap_side):
@@ -277,8 +247,8 @@ class Ota:
     def __init__(self, layout):
         self.layout = layout
         self.cell = layout.create_cell("ota")
-        self.router = Router(layout, self.cell)
-        self.terminals = {}     # net -> [(layer, box or [boxes])]
+        self.routes = Routes(layout, self.cell, TRACKS)
+        self.terminals = []     # (key, net, met1 box)
         self.rails = []         # (row, net, box)
 
     def build_rows(self):
@@ -331,42 +301,21 @@ class Ota:
             x += item["width"]
             previous = item
 
-    def transform(self, item, y=None):
-        return placement(item["x"], item["y"] if y is None else y, item["width"], item["flip"])
+    def transform(self, item):
+        return placement(item["x"], item["y"], item["width"], item["flip"])
 
-    def item_terminals(self, item, y=None):
-        """[(net, box or [boxes])] routed on tracks; bodies and tied sources go by the rails."""
-        trans = self.transform(item, y)
-        terms = item["terms"]
+    def item_terminals(self, item):
+        """[(key, net, box)] routed on tracks; bodies and tied sources go by the rails."""
+        trans = self.transform(item)
         if item["name"] == "XRF":
-            return [("vfref", box_nm(terms["vfref"].transformed(trans)))]
-        drain, gate, source, body = OTA[item["name"]][4:]
-        result = [(drain, box_nm(terms["d"].transformed(trans))), (gate, gate_pads(terms, trans))]
-        if source != body:
-            result.append((source, box_nm(terms["s"].transformed(trans))))
-        return result
+            return [("XRF.vfref", "vfref", box_nm(item["terms"]["vfref"].transformed(trans)))]
+        return device_terminals(item["name"], OTA[item["name"]][4:], item["terms"], trans)
 
     def draw(self):
-        layout, cell, router = self.layout, self.cell, self.router
+        layout, cell, routes = self.layout, self.cell, self.routes
         rows = self.build_rows()
         self.left = min(item["x"] for _, items in rows for item in items) - EDGE
         self.right = max(item["x"] + item["width"] for _, items in rows for item in items) + EDGE
-
-        # TRACK PLAN
-        # The extent of a track depends on x alone, so tracks are planned before the rows get their y.
-        spans = {}
-        for _, items in rows:
-            for item in items:
-                for net, box in self.item_terminals(item, y=0):
-                    spans.setdefault(net, []).extend(box if isinstance(box, list) else [box])
-                if item["body"] not in RAILS:
-                    spans.setdefault(item["body"], []).append(box_nm(item["terms"]["b"].transformed(self.transform(item, 0))))
-        for net, channel in CHANNELS.items():
-            low, high = min(box.left for box in spans[net]), max(box.right for box in spans[net])
-            if net in PINS:
-                pin_low, pin_high = self.pin_range(net)
-                low, high = min(low, pin_low), max(high, pin_high)
-            router.reserve(net, channel, low - 200, high + 200)
 
         # ROWS AND CHANNELS
         y = 600
@@ -377,11 +326,10 @@ class Ota:
                 if item["name"] == "XRF":
                     item["y"] = y + 1000
                 cell.insert(db.DCellInstArray(item["cell"].cell_index(), self.transform(item)))
-                for net, box in self.item_terminals(item):
-                    self.terminals.setdefault(net, []).append(("met1", box))
-            router.place(index, y + height)
+                self.terminals.extend(self.item_terminals(item))
+            routes.place(index, y + height)
             top_row = y + height
-            y += height + max(MIN_CHANNEL.get(index, 0), router.height(index))
+            y += height + max(MIN_CHANNEL.get(index, 0), routes.height(index))
 
         # RAILS
         self.draw_rails(rows)
@@ -395,17 +343,19 @@ class Ota:
 
         # NETS
         pins = {}
-        routes = router.route(self.terminals, {net: [self.pin_range(net)] for net in PINS}, self.top)
-        for net, (stubs, wire) in routes.items():
-            if net in PROBED:
-                label(layout, cell, "met1", box_um(wire), net)
-            for stub in stubs:
-                label(layout, cell, "met2", box_um(stub), net)
-                pins.setdefault(net, []).append(("met2", box_um(stub)))
+        for key, net, box in self.terminals:
+            routes.land(key, net, box)
+        for net, x in PINS.items():
+            stub = box_um(routes.pin(net, x, self.top))
+            label(layout, cell, "met2", stub, net)
+            pins[net] = [("met2", stub)]
+        tracks = routes.draw_tracks()
+        for net in PROBED:
+            label(layout, cell, "met1", box_um(tracks[net]), net)
         for net, band in self.bands.items():
             label(layout, cell, "met1", box_um(band), net)
             pins[net] = [("met1", box_um(band))]
-        self.compensation({net: wire for net, (_, wire) in routes.items()})
+        self.compensation(tracks)
         self.wells(rows)
         return pins
 
@@ -417,12 +367,9 @@ class Ota:
         side = nm(MIM_SIDE)
 
         # DROPS
-        drops = {}
-        for nets in (("gcasn", "gcasp"), ("grep",)):
-            x = self.drop_x(nets, tracks)
-            for net in nets:
-                drops[net] = (x * MIM_SIDES[net], tracks[net].center().y)
-                self.drop(*drops[net])
+        drops = {net: (x, tracks[net].center().y) for net, x in DROPS.items()}
+        for x, y in drops.values():
+            self.drop(x, y)
 
         # UNITS
         first = devices.snap_up(max(y for _, y in drops.values()) + DROP_PAD // 2 + CAPM_CLEARANCE)
@@ -456,7 +403,7 @@ class Ota:
         # BOTTOM PLATES
         # The left sheet is drawn as the mirror image of the right one, although grep has no units
         # there, so that gcasp, gcasn and the wiring under both halves see the same vss plate.
-        riser = max((box for net, box in self.router.risers if net == "vss"), key=lambda box: box.center().x)
+        riser = self.vss_riser
         edge = sheet.bbox().right
         outer = [plate.bbox() for plate in sheet.each() if plate.bbox().right == edge]
         low, high = min(box.bottom for box in outer), max(box.top for box in outer)
@@ -467,37 +414,15 @@ class Ota:
             landing = db.Box(riser.left, low, riser.right, high).transformed(trans)
             devices.via_stack(layout, cell, box_um(landing), "met2", "met3")
 
-    def drop_x(self, nets, tracks):
-        """Distance from the axis of the spot nearest the outer end of the tracks where every net of nets
-        can drop to its own track, at its own side."""
-        low, high = 0, self.right
-        for net in nets:
-            track = tracks[net]
-            ends = sorted(abs(x) for x in (track.left + VIA_MARGIN, track.right - VIA_MARGIN))
-            low, high = max(low, ends[0]), min(high, ends[1])
-        for x in range(high // 10 * 10, low, -10):
-            if all(self.drop_free(x * MIM_SIDES[net], tracks[net].center().y) for net in nets):
-                return x
-        raise RuntimeError(f"no room to drop {', '.join(nets)} to their tracks")
-
-    def drop_free(self, x, y):
-        pad = db.Box(x - WIRE // 2, y - DROP_RISER // 2, x + WIRE // 2, y + DROP_RISER // 2)
-        grown = pad.enlarged(WIRE_SPACE, WIRE_SPACE)
-        return not any(grown.overlaps(other) for _, other in self.router.risers)
-
     def drop(self, x, y):
         """Via stack from a met1 track at (x, y) up to met4, one cut on each level."""
         layout, cell = self.layout, self.cell
-        self.router.via(x, y)
-        self.router.add_riser("drop", db.Box(x - WIRE // 2, y - DROP_RISER // 2, x + WIRE // 2, y + DROP_RISER // 2))
+        self.routes.via(x, y)
+        cell.shapes(layer(layout, "met2")).insert(db.Box(x - WIRE // 2, y - DROP_RISER // 2, x + WIRE // 2, y + DROP_RISER // 2))
         cell.shapes(layer(layout, "met3")).insert(db.Box(x - DROP_PAD // 2, y - DROP_PAD // 2, x + DROP_PAD // 2, y + DROP_PAD // 2))
         for pair in (("met2", "met3"), ("met3", "met4")):
             name, size = devices.CUTS[pair][:2]
             cell.shapes(layer(layout, name)).insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
-
-    def pin_range(self, net):
-        centre = int(PINS[net] * (self.right - self.left))
-        return centre - PIN_SLACK, centre + PIN_SLACK
 
     def draw_rails(self, rows):
         """Join the body taps of neighbouring cells with one body net. vdd and vss runs at a side reach it."""
@@ -521,7 +446,7 @@ class Ota:
                 cell.shapes(layer(layout, "met1")).insert(rail)
                 self.rails.append((row, net, rail))
                 if net not in RAILS:
-                    self.terminals.setdefault(net, []).append(("met1", rail))
+                    self.terminals.append((f"{net} rail", net, rail))
             for item in items:
                 if item["name"] == "XRF":
                     pad = box_nm(item["terms"]["vss"].transformed(self.transform(item)))
@@ -537,11 +462,13 @@ class Ota:
             bottom = min(box.bottom for box in boxes)
             for left in (self.left + offset, self.right - offset - RAIL_WIRE):
                 riser = db.Box(left, bottom, left + RAIL_WIRE, self.top)
-                self.router.add_riser(net, riser)
+                cell.shapes(layer(layout, "met2")).insert(riser)
                 for box in boxes:
                     if box.left <= riser.left and box.right >= riser.right:
                         landing = db.Box(riser.left, box.bottom, riser.right, box.top)
                         devices.via_stack(layout, cell, box_um(landing), "met1", "met2")
+            if net == "vss":
+                self.vss_riser = riser      # the right one
 
     def wells(self, rows):
         """Close the gaps under 1.28 um between nwells of one body net."""
@@ -563,23 +490,25 @@ class Switches:
     THROUGH = ["ibias", "inp", "inn"]
     JOINED = ["outp", "outn", "cmfb", "vbias"]
     PLACES = {"XMOP": ("outp", 2000), "XMB": ("cmfb", 3000), "XMON": ("outn", -2000)}
-    PINS = {"vcm": -0.33, "ps": 0.33}
+    TRACKS = {"outp": (0, 0), "cmfb": (0, 0), "outn": (0, 0), "vcm": (0, 1), "ps": (0, 2), "vbias": (0, 3)}
+    PINS = {"vcm": -21175, "ps": 21170}
 
     def __init__(self, layout, ota, ota_pins):
         self.layout, self.ota, self.ota_pins = layout, ota, ota_pins
         self.cell = layout.create_cell("ota_cmfb")
-        self.router = Router(layout, self.cell)
+        self.routes = Routes(layout, self.cell, self.TRACKS)
 
     def stub(self, net):
         return box_nm(self.ota_pins[net][0][1])
 
     def draw(self):
-        layout, cell, router, ota = self.layout, self.cell, self.router, self.ota
+        layout, cell, routes, ota = self.layout, self.cell, self.routes, self.ota
+        met2 = layer(layout, "met2")
         cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans()))
         base = ota.top + 600
 
         # SWITCH ROW
-        terminals = {}
+        terminals = []
         row_top = base
         for name, (anchor, offset) in self.PLACES.items():
             kind, w, l, fingers, drain, gate, source, body = SWITCHES[name]
@@ -589,44 +518,39 @@ class Switches:
             trans = placement(x, base, width, name == "XMON")
             cell.insert(db.DCellInstArray(device.cell_index(), trans))
             row_top = max(row_top, base + nm(device.dbbox().height()))
-            terminals.setdefault(drain, []).append(("met1", box_nm(terms["d"].transformed(trans))))
-            terminals.setdefault(source, []).append(("met1", box_nm(terms["s"].transformed(trans))))
-            terminals.setdefault(gate, []).append(("met1", gate_pads(terms, trans)))
+            terminals.extend(device_terminals(name, (drain, gate, source, body), terms, trans))
             tap = box_nm(terms["b"].transformed(trans))
         rail = db.Box(ota.left, tap.bottom, ota.right, tap.top)
         cell.shapes(layer(layout, "met1")).insert(rail)
-        for net in self.JOINED:
-            terminals[net].append(("met2", self.stub(net)))
 
         # RAIL AND THROUGH WIRES
         for left in (ota.left + 400, ota.right - 400 - RAIL_WIRE):
             riser = db.Box(left, ota.top - 1000, left + RAIL_WIRE, rail.top)
-            router.add_riser("vss", riser)
+            cell.shapes(met2).insert(riser)
             devices.via_stack(layout, cell, box_um(db.Box(riser.left, rail.bottom, riser.right, rail.top)), "met1", "met2")
-
-        # CHANNEL
-        ranges = {net: [(self.stub(net).center().x - PIN_SLACK, self.stub(net).center().x + PIN_SLACK)] for net in self.JOINED}
-        for net, where in self.PINS.items():
-            centre = int(where * (ota.right - ota.left))
-            ranges[net] = [(centre - PIN_SLACK, centre + PIN_SLACK)]
-        for net, entries in terminals.items():
-            boxes = [choice for _, box in entries for choice in (box if isinstance(box, list) else [box])]
-            low = min([box.left for box in boxes] + [low for low, _ in ranges[net]])
-            high = max([box.right for box in boxes] + [high for _, high in ranges[net]])
-            router.reserve(net, 0, low - 200, high + 200)
-        router.place(0, row_top)
-        self.top = row_top + router.height(0) + 600
+        routes.place(0, row_top)
+        self.top = row_top + routes.height(0) + 600
         for net in self.THROUGH:
             stub = self.stub(net)
-            router.add_riser(net, db.Box(stub.left, stub.bottom, stub.right, self.top))
-        routes = router.route(terminals, ranges, self.top)
+            cell.shapes(met2).insert(db.Box(stub.left, stub.bottom, stub.right, self.top))
+
+        # CHANNEL
+        # The pin of a joined net sits one riser pitch right of the riser from the ota's own pin.
+        for key, net, box in terminals:
+            routes.land(key, net, box)
+        pin_xs = dict(self.PINS)
+        for net in self.JOINED:
+            stub = self.stub(net)
+            routes.riser(net, stub.center().x, stub.bottom + VIA_END)
+            pin_xs[net] = stub.center().x + RISER_PITCH
 
         # PINS
         pins = {}
-        for net, (stubs, _) in routes.items():
-            for stub in stubs:
-                label(layout, cell, "met2", box_um(stub), net)
-                pins.setdefault(net, []).append(("met2", box_um(stub)))
+        for net, x in pin_xs.items():
+            stub = box_um(routes.pin(net, x, self.top))
+            label(layout, cell, "met2", stub, net)
+            pins[net] = [("met2", stub)]
+        routes.draw_tracks()
         for net in self.THROUGH:
             stub = self.stub(net)
             box = db.Box(stub.left, self.top - PIN_LENGTH, stub.right, self.top)
