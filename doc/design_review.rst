@@ -159,12 +159,12 @@ run.
 Runs for these tables
 ---------------------
 
-Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 11d66f9. In them the
+Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 5c35135. In them the
 MDAC stages are extracted (fingers merged, see the README), and the comparators, the bias and ctrl
 are schematics with junction areas and estimated wire loads. Every command runs from the project's
 root.
 
-* Finding 1. CI: worst code errors of 0.0728, 0.0626 and 0.0735 LSB on the three tt mismatch
+* Finding 1. CI: worst code errors of 0.0998, 0.0350 and 0.1051 LSB on the three tt mismatch
   samples (limit 1 LSB). ``make threshold-shift`` moved both comparator thresholds by +47 mV and
   then by -47 mV in patched copies of commit 6dcebd8, at tt with the extracted stages. The codes
   stayed within 0.134 LSB and 0.102 LSB of their best-fit lines, with radices of 1.8005 and
@@ -176,16 +176,16 @@ root.
   feedback gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm
   into at most 53 fF, a time constant of 8 ns in a 115 ns phase. CI: ota_loop gives the stage loop
   85.79 degrees at ss and -40 C as the worst of the plus and minus full-scale and mid-scale residue
-  (74.78 at ff, 81.60 at tt), and mdac_settle at ss stays 0.0456 mV from its final value at -40 C.
+  (74.76 at ff, 81.58 at tt), and mdac_settle at ss stays 0.0608 mV from its final value at -40 C.
 * Finding 4. See finding 11.
-* Finding 5. CI: ``mdac_settle`` at ss gave 0.0456 mV at -40 C and 0.0448 mV at 125 C, 100 ns into
+* Finding 5. CI: ``mdac_settle`` at ss gave 0.0608 mV at -40 C and 0.0598 mV at 125 C, 100 ns into
   the amplify phase (limit 0.6 mV). The largest step that the loop can make is a residue of
   -0.27 V followed by one of +0.57 V: with a gain of 1.8 and a DAC step of 0.512 V no sequence puts
   a larger residue of opposite sign two half periods before a full-scale one, and the bench forces
   exactly that sequence in both signs.
 * Finding 7. CI: 1.72 mW for adc_core at tt.
-* Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.8002
-  to 1.8005 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated the
+* Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.7999
+  to 1.8008 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated the
   back end and given radices far from 1.8.
 * Finding 9. ``python3 -m pytest tests`` covers the code mapping. An ideal ramp of 16,384 steps
   fills all 1024 codes with DNL and INL below 0.15 LSB.
@@ -194,9 +194,10 @@ root.
   sample that coded -0.59 V as 0 in the first converter now codes it as 8.
 * Finding 11. One convert run at tt took 349 to 465 CPU-s with the extracted stage and fingers
   merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). CI took
-  737 s on 8 cores and 2,207 s with ``taskset -c 0,1``, against a limit of 7,200 s.
-* Finding 13. CI: ota_phase_margin 81.60 / 85.79 / 74.78, cmfb_phase_margin 80.46 / 86.59 /
-  74.39 and booster_phase_margin 59.08 / 58.91 / 59.42 degrees at tt / ss / ff on the extracted
+  733 s on 8 cores, and on commit 11d66f9 737 s on 8 cores and 2,207 s with ``taskset -c 0,1``,
+  against a limit of 7,200 s.
+* Finding 13. CI: ota_phase_margin 81.58 / 85.79 / 74.76, cmfb_phase_margin 80.42 / 86.59 /
+  74.32 and booster_phase_margin 59.09 / 58.92 / 59.45 degrees at tt / ss / ff on the extracted
   stage. The first runs on the schematic found the boosters at 22.9 to 47.5 degrees (see the note
   on booster phase margin). The bench's known answer is 51.90 degrees on a test loop of 51.90
   degrees by hand.
@@ -213,7 +214,8 @@ Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the ranges with
 ``make crossings`` (corners in benches/crossings.toml). The MDAC benches and convert ran with the
-extracted stage (fingers merged), bias_startup and comp_offset on the schematic. comp_offset ran on
+extracted stage of commit 11d66f9 (fingers merged), whose OTA and switch row were wired by a router
+before their routes were written out explicitly, bias_startup and comp_offset on the schematic. comp_offset ran on
 the nominal comparator only. mdac_settle takes its row's temperatures, -40 and 125 C, at each crossing's process, supply and
 passives.
 

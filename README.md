@@ -76,9 +76,10 @@ which is not committed.
   keeps the aux inputs off the summing nodes (see the note on top-plate coupling).
 - Every port and every net that a bench probes or splits is labelled on metal in the top cell.
 
-`layout/devices.py` holds the MOSFET, via-stack, MIM and resistor functions. The OTA block places
-its channel tracks from a table of nets, and the switch row is wired by a small maze router.
-The picture is made by `make plots` (`layout/plot.py`) from the built GDS.
+`layout/devices.py` holds the MOSFET, via-stack, MIM and resistor functions. Every route is
+explicit: the OTA's channel tracks and riser offsets and the switch row's risers and jogs are stated
+in tables, and the n half of each block takes the mirror of the p half's entries. The picture is
+made by `make plots` (`layout/plot.py`) from the built GDS.
 
 signoff/mdac.toml judges the drawn stage alone: zero DRC errors in the kit's KLayout deck and in
 Magic's rules, an LVS match, and ota_dc_gain on the extracted stage at every corner. Magic's netlist
@@ -90,7 +91,7 @@ extracted run time). signoff checks that this netlist matches the schematic.
 ## Results
 
 Every locked row of the specification, with the figure, the run that made it and where it comes
-from. Each figure is from the CI run of commit 11d66f9 (`.ci/run` on a fresh clone, see Run time),
+from. Each figure is from the CI run of commit 5c35135 (`.ci/run` on a fresh clone, see Run time),
 and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means the
 drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
 and ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix
@@ -98,18 +99,18 @@ both, and signoff labels them schematic. Mismatch rows use signoff's fixed seeds
 
 | Row | Limit | Figure | Corner | From | Run | State |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 66 dB | 76.69 / 76.35 / 71.03 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
-| mdac_settling | at most 0.6 mV | 0.0456 mV at -40 C, 0.0448 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
+| ota_dc_gain | at least 66 dB | 76.68 / 76.34 / 71.03 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
+| mdac_settling | at most 0.6 mV | 0.0608 mV at -40 C, 0.0598 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
 | comparator_offset | within 25 mV at 3 sigma | -4.07 / +4.09, -2.90 / +2.84, -7.68 / +7.90 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
 | inl_over_temperature | at most 2 LSB | none | -40 and 125 C | model | not built | pending |
 | sndr | at least 58 dB | none | ss, 125 C | model | not built | pending |
 | power | at most 4 mW | 1.72 mW | tt | extracted stages, other blocks schematic | convert | met |
-| conversion_typical | at most 1 LSB | 0.0735 LSB (samples 0.0626 to 0.0735) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
-| conversion_corners | at most 1 LSB | 0.1028 / 0.0706 / 0.0612 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
+| conversion_typical | at most 1 LSB | 0.1051 LSB (samples 0.0350 to 0.1051) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
+| conversion_corners | at most 1 LSB | 0.1308 / 0.0402 / 0.0616 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
 | model_agreement | at most 1 LSB RMS | none | every corner | model | not built | pending |
-| ota_phase_margin | at least 60 deg | 81.60 / 85.79 / 74.78 deg | tt / ss / ff | extracted | ota_loop | met |
-| cmfb_phase_margin | at least 45 deg | 80.46 / 86.59 / 74.39 deg | tt / ss / ff | extracted | ota_loop | met |
-| booster_phase_margin | at least 45 deg | 59.08 / 58.91 / 59.42 deg | tt / ss / ff | extracted | ota_loop | met |
+| ota_phase_margin | at least 60 deg | 81.58 / 85.79 / 74.76 deg | tt / ss / ff | extracted | ota_loop | met |
+| cmfb_phase_margin | at least 45 deg | 80.42 / 86.59 / 74.32 deg | tt / ss / ff | extracted | ota_loop | met |
+| booster_phase_margin | at least 45 deg | 59.09 / 58.92 / 59.45 deg | tt / ss / ff | extracted | ota_loop | met |
 | bias_startup | at most 5 us | 0 / 0.0089 / 0.0077 us | tt / ss / ff | schematic | bias_startup | met |
 | logic_bench | 0 failures | none | tt | RTL | not built (cocotb) | pending |
 | logic_reset | 0 unknown outputs | none | tt | RTL | not built | pending |
@@ -123,9 +124,9 @@ The drawn stage alone (signoff/mdac.toml) passes DRC in both decks, LVS and the 
 and gives the same ota_dc_gain figures. Its whole run ends in SIGNOFF PASS. The run of
 signoff/gilt_radix.toml ends in SIGNOFF OPEN, every open item being a row of `signoff/pending`.
 
-Other figures of the same convert runs: the measured radices are 1.8005 and 1.8002 at tt, 1.8003
-and 1.8003 at ss, 1.8005 and 1.8004 at ff. The offsets measured by the calibration are 0, 0 and
--0.25 LSB at tt, ss and ff and -1.25, -8.75 and -0.75 LSB on the three tt samples. Every run codes
+Other figures of the same convert runs: the measured radices are 1.8002 and 1.8007 at tt, 1.8004
+and 1.7999 at ss, 1.8008 and 1.8001 at ff. The offsets measured by the calibration are 0 LSB at tt,
+ss and ff and -1.25, -8.75 and -0.75 LSB on the three tt samples. Every run codes
 the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is removed. adc_core draws
 1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's power is not in these figures,
 because it runs under d_cosim. Its flow is not built.
@@ -143,8 +144,8 @@ hand (tests/test_loopgain.py).
 | one convert run at tt, 26.6 us and 13 frames | 465 CPU-s beside five other simulations, 349 CPU-s on a quieter machine | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0`, extracted with fingers merged, on 11d66f9 and on the commit before it |
 | the same on Magic's netlist, every finger a device | 761 CPU-s | the same command before the merge |
 | the same on the schematic, SPARSE 1.3 and trtol 1 | 800 to 1,001 CPU-s | the first converter's deck |
-| `.ci/run` on 8 cores | 737 s wall, 5,165 CPU-s | fresh clone of 11d66f9, empty HOME |
-| `.ci/run` on 2 cores (`taskset -c 0,1`) | 2,207 s wall, 4,333 CPU-s | fresh clone of 11d66f9, empty HOME, the same figures |
+| `.ci/run` on 8 cores | 733 s wall, 5,148 CPU-s | fresh clone of 5c35135, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 2,207 s wall, 4,333 CPU-s | fresh clone of 11d66f9, empty HOME, the same figures as its 8-core run (737 s); 5c35135 changed only wiring inside two blocks |
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of

@@ -19,3 +19,4 @@ A met4 sheet on vss lies under each top-plate column across the switch row. The 
 aux inputs to the top plates fell to 0.02 to 0.05 fF and the settling error to 0.053 mV at tt and
 0.046 mV at ss (mdac_settle, extracted with fingers merged). The sheets add 8 fF from each top plate
 to vss.
+After the OTA and the switch row were given explicit routes, CI gave 0.0608 mV at ss and -40 C.
