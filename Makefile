@@ -60,7 +60,7 @@ threshold-shift: rtl extracted
 
 # design review: each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
-crossings: rtl
+crossings: rtl extracted
 	signoff sim benches/crossings.toml bias_startup comp_offset ota_gain mdac_settle ota_loop \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/short
 	signoff sim benches/crossings.toml convert --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/convert

@@ -83,8 +83,7 @@ def measure_offset(cal_a_plus, cal_a_minus, radix_a, radix_b):
     the converter's offset. It is returned in quarter LSB steps, as the 12-bit offset field of the
     weight word carries it.
     """
-    w = weights(radix_a, radix_b)
-    totals = [sum(a * b for a, b in zip(signs(record), w)) for record in (cal_a_plus, cal_a_minus)]
+    totals = [back_end(record, 1, radix_a, radix_b) for record in (cal_a_plus, cal_a_minus)]
     offset = (totals[0] + totals[1]) / 2 * lsb_per_unit(radix_a, radix_b)
     steps = round(offset / OFFSET_STEP_LSB)
     limit = 2 ** (OFFSET_BITS - 1)
@@ -95,10 +94,7 @@ def measure_offset(cal_a_plus, cal_a_minus, radix_a, radix_b):
 
 def code_value(decisions, radix_a, radix_b, offset_lsb=0.0):
     """Unrounded code 512 + 512 (0.64/0.6) (D - D_0) / sum(w), before floor and clipping."""
-    w = weights(radix_a, radix_b)
-    d = signs(decisions)
-    total = sum(a * b for a, b in zip(d, w))
-    return CODES / 2 + total * lsb_per_unit(radix_a, radix_b) - offset_lsb
+    return CODES / 2 + back_end(decisions, 1, radix_a, radix_b) * lsb_per_unit(radix_a, radix_b) - offset_lsb
 
 
 def code(decisions, radix_a, radix_b, offset_lsb=0.0):

@@ -160,15 +160,6 @@ class Stage:
             self.mark(net, "met5", self.box("met5", x - COLUMN / 2, amp_top + INPUT_JOG - COLUMN / 2,
                                             x + COLUMN / 2, cap_bottom + 1.0))
 
-        # SHIELDS
-        # The top-plate columns cross every track of the switch row, the aux inputs among them, and
-        # the input moves while the stage amplifies. A met4 sheet on vss under each column stops it.
-        shield_low, shield_high = row_bottom + 0.6, row_top - 0.6
-        for net in ("topn", "topp"):
-            x = COLUMN_X[net]
-            self.box("met4", x - SHIELD / 2, shield_low, x + SHIELD / 2, shield_high)
-        self.shield_bar = (shield_low, COLUMN_X["topp"] + SHIELD / 2)
-
         # CHANNEL 2
         for net in DIRECT:
             high = self.pick(row_pins, net, edge="top")
@@ -211,9 +202,15 @@ class Stage:
                 height = min(rail.height(), SUPPLY_STRAP)
                 self.stack((low_x + high_x) / 2, rail.center().y, "met1", "met3", height)
 
-        low, right_end = self.shield_bar
-        self.box("met4", straps["vss"][0], low, right_end, low + SUPPLY_STRAP)
-        self.stack((straps["vss"][0] + straps["vss"][1]) / 2, low + SUPPLY_STRAP / 2, "met3", "met4", SUPPLY_STRAP)
+        # SHIELDS
+        # The top-plate columns cross every track of the switch row, the aux inputs among them, and
+        # the input moves while the stage amplifies. A met4 sheet on vss under each column stops it.
+        low, high = row_bottom + 0.6, row_top - 0.6
+        for net in ("topn", "topp"):
+            x = COLUMN_X[net]
+            self.box("met4", x - SHIELD / 2, low, x + SHIELD / 2, high)
+        self.box("met4", straps["vss"][0], low, COLUMN_X["topp"] + SHIELD / 2, low + SUPPLY_STRAP)
+        self.stack(sum(straps["vss"]) / 2, low + SUPPLY_STRAP / 2, "met3", "met4", SUPPLY_STRAP)
 
         pin = self.pick(cap_pins, "vss")
         y = cap_bottom - CHANNEL_2 + VSS_TRACK
