@@ -13,6 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "convert.sp")
 LOGIC_TOP = os.path.join(ROOT, "benches", "convert_logic.sv")
 
+# Word on the logic's trim pins in every run. It is fixed, so that the transistor run can start
+# before the model's block runs: the trimmed word of the corner is known only after them. Its
+# radices differ from each other and from 1.8 and its offset is not zero, so every field of the
+# word reaches the codes that the run checks.
+TRIM_WORD = product.word_from(1.802, 1.797, 0.75)
+
 
 class BenchError(Exception):
     pass
@@ -42,10 +48,12 @@ def compile_logic(folder, word):
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def simulate(folder, header, netlist, word):
+def start(folder, header, netlist, word):
     compile_logic(folder, word)
-    process, output = blocks.start(folder, deck_text(header, netlist))
-    log = blocks.finish(folder, process, output)
+    return blocks.start(folder, deck_text(header, netlist))
+
+
+def power_of(log):
     power = [line for line in log.splitlines() if line.startswith("power_mw = ")]
     if len(power) != 1:
         raise BenchError("the transistor run printed no power")
@@ -64,22 +72,30 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     nominal = not os.environ.get("SIGNOFF_SEED")
 
-    # MODEL AT THIS CORNER
-    # A block deck draws other mismatch than adc_core at the same seed, so the model serves the
-    # nominal runs only, and a sample run takes the nominal word for its trim pins.
-    converter = None
-    word = product.NOMINAL_WORD
-    if nominal:
-        characterized = blocks.characterize(os.path.join(folder, "model"), header, netlist,
-                                            float(os.environ["SIGNOFF_TEMP"]))
-        converter = model.Converter(characterized.stage_a, characterized.stage_b)
-        model_records = converter.calibration_records()
-        word = product.measure(*model_records)
-        for name, value in characterized.figures.items():
-            print(f"model_{name} = {value:.6g}")
+    # TRANSISTORS, STARTED FIRST
+    word = TRIM_WORD
+    process, output = start(folder, header, netlist, word)
 
-    # TRANSISTORS
-    power = simulate(folder, header, netlist, word)
+    # MODEL AT THIS CORNER, BESIDE THE TRANSISTOR RUN
+    # A block deck draws other mismatch than adc_core at the same seed, so the model serves the
+    # nominal runs only.
+    converter = None
+    try:
+        if nominal:
+            characterized = blocks.characterize(os.path.join(folder, "model"), header, netlist,
+                                                float(os.environ["SIGNOFF_TEMP"]))
+            converter = model.Converter(characterized.stage_a, characterized.stage_b)
+            model_records = converter.calibration_records()
+            model_word = product.measure(*model_records)
+            for name, value in characterized.figures.items():
+                print(f"model_{name} = {value:.6g}")
+    except BaseException:
+        process.kill()
+        process.wait()
+        output.close()
+        raise
+
+    power = power_of(blocks.finish(folder, process, output))
     with open(os.path.join(folder, "decisions.vcd")) as dump:
         frames = records.read_vcd_records(dump.read(), with_code=True)
     with open(os.path.join(folder, "levels.txt")) as table:
@@ -122,7 +138,7 @@ def main():
         model_errors = nominal_errors(model_bits.tolist(), vin)
         transistor_errors = nominal_errors(normal, vin)
         model_a, model_b = product.estimates(*model_records)
-        model_offset = product.offset_lsb(word)
+        model_offset = product.offset_lsb(model_word)
         print(f"{'vin (V)':>9} {'transistors':>12} {'model':>9}  code error, nominal radix, no offset removal (LSB)")
         for level, ours, theirs in zip(vin, transistor_errors, model_errors):
             print(f"{level:9.4f} {ours:12.3f} {theirs:9.3f}")

@@ -66,13 +66,12 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # BLOCKS AT THE TRIM AND ROW TEMPERATURES
-    trim_blocks = blocks.characterize(os.path.join(folder, "blocks_trim"), header, netlist,
-                                      TRIM_TEMP)
-    row_blocks = trim_blocks
+    # BLOCKS AT THE TRIM AND ROW TEMPERATURES, SIDE BY SIDE
+    sets = [(os.path.join(folder, "blocks_trim"), TRIM_TEMP)]
     if temp != TRIM_TEMP:
-        row_blocks = blocks.characterize(os.path.join(folder, "blocks_row"), header, netlist,
-                                         temp)
+        sets.append((os.path.join(folder, "blocks_row"), temp))
+    characterized = blocks.characterize_all(sets, header, netlist)
+    trim_blocks, row_blocks = characterized[0], characterized[-1]
     sources = ", ".join(f"{cell} {kind}" for cell, kind in sorted(row_blocks.sources.items()))
     print(f"Every figure below comes from the error model at corner {corner}. Its parameters "
           f"come from ngspice runs of the cells as signoff gives them ({sources}).")

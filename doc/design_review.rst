@@ -230,8 +230,9 @@ project's root.
   on booster phase margin). The bench's known answer is 51.90 degrees on a test loop of 51.90
   degrees by hand.
 * Finding 14. CI: model_agreement is judged on the nominal runs at tt, ss and ff. The three
-  mismatch samples of the convert run print no agreement and take the nominal word on the trim
-  pins, with every logic code equal to the product code.
+  mismatch samples of the convert run print no agreement. Every convert run holds the same fixed
+  word on the trim pins (radices 1.802 and 1.797, offset +0.75 LSB), with every logic code equal to
+  the product code.
 * Finding 15. CI: the product code tests carry the 12-bit offset in both signs, and logic_sim runs
   two parameter sets with use_trim high from reset and every set with a trim word unlike the
   measured one, with no failure. ``make trim``, run outside CI on the tree that became commit

@@ -34,9 +34,14 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# FLOORPLAN
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.65
+# FLOORPLAN AND PLACEMENT
+# At 50 % and a density of 0.65 the routability-driven placement iterated for 3 to 4 minutes and
+# the router started from about 6,000 violations around the multipliers; at 35 % and 0.5 the
+# whole flow took 46 CPU-minutes against 68 to 76 (runs in doc/notes/logic-size.md).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
+# The setup slack is over 100 ns of the 250 ns period, so placement need not be timing-driven.
+export GPL_TIMING_DRIVEN = 0
 
 # ROUTING
 # These replace the stock detailed_route options, with one access point for each pin added.

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -44,6 +45,12 @@ UNIT_CAP = 2e-15 * (3.52 + 0.15) ** 2       # MIM unit, F
 TOP_DROP = 0.08         # OTA input common mode under vtop in amplify
 NOISE_SWEEP = "dec 20 100 100g"
 BOLTZMANN = 1.380649e-23
+
+# RUNS
+# The transfer run of one temperature takes about 95 s on an idle core and the three others
+# about 15 s between them, so two at a time finish with the transfer run.
+JOBS_PER_TEMPERATURE = 2
+POLL_S = 0.2
 
 # ERRORS
 ERROR_LINE = re.compile(r"^(error|.*\berror:)|singular matrix|timestep too small|"
@@ -135,9 +142,10 @@ def finish(folder, process, output):
 
 
 def run_all(jobs, limit):
-    """Run {name: (folder, deck)} with at most `limit` ngspice processes at once.
+    """Run {name: (folder, deck)} in their order, with at most `limit` ngspice processes at once.
 
     Returns the logs and the CPU seconds of each run, from the resource usage of its process.
+    Only its own processes are waited for, so a run that the caller started stays the caller's.
     """
     logs, seconds = {}, {}
     pending = list(jobs.items())
@@ -148,14 +156,19 @@ def run_all(jobs, limit):
                 name, (folder, deck) = pending.pop(0)
                 process, output = start(folder, deck)
                 running[process.pid] = (name, folder, process, output)
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in running:
-                continue
-            name, folder, process, output = running.pop(pid)
-            # reaped here, so Popen is given the status instead of waiting itself
-            process.returncode = os.waitstatus_to_exitcode(status)
-            seconds[name] = usage.ru_utime + usage.ru_stime
-            logs[name] = finish(folder, process, output)
+            ended = False
+            for pid in list(running):
+                reaped, status, usage = os.wait4(pid, os.WNOHANG)
+                if reaped == 0:
+                    continue
+                ended = True
+                name, folder, process, output = running.pop(pid)
+                # reaped here, so Popen is given the status instead of waiting itself
+                process.returncode = os.waitstatus_to_exitcode(status)
+                seconds[name] = usage.ru_utime + usage.ru_stime
+                logs[name] = finish(folder, process, output)
+            if not ended:
+                time.sleep(POLL_S)
     finally:
         for _, _, process, output in running.values():
             process.kill()
@@ -532,33 +545,52 @@ def noise_deck(header, cells, probes, amplify):
 
 # CHARACTERIZATION
 
-def characterize(work_dir, header, netlist_path, temp, jobs=3):
+def characterize(work_dir, header, netlist_path, temp, jobs=JOBS_PER_TEMPERATURE):
     """Stage A and B of the error model at the corner of header and netlist, at temp.
 
     Each block is one ngspice run in its own folder of work_dir. Any failed run, or a figure
     it did not print, raises SimulationError.
     """
-    work_dir = os.path.abspath(work_dir)
-    os.makedirs(work_dir, exist_ok=True)
-    header_copy = header_at(header, temp, work_dir)
+    return characterize_all([(work_dir, temp)], header, netlist_path, jobs)[0]
+
+
+def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE):
+    """characterize() at several temperatures, [(work_dir, temp), ...], with all runs side by side.
+
+    The transfer runs take most of the time, so they start first, and at most `jobs` runs a
+    temperature go at once.
+    """
     netlist_path = os.path.abspath(netlist_path)
-    core = os.path.join(work_dir, "adc_core.spice")
-    with open(core, "w") as handle:
-        handle.write(core_text())
-    probes = os.path.join(work_dir, "probe_cells.spice")
-    with open(probes, "w") as handle:
-        handle.write(probe_cells(netlist_path))
-
     points = transfer_points()
-    runs = {
-        "transfer": transfer_deck(header_copy, netlist_path, core, points),
-        "noise_amplify": noise_deck(header_copy, netlist_path, probes, amplify=True),
-        "noise_sample": noise_deck(header_copy, netlist_path, probes, amplify=False),
-        "comparator": comparator_deck(header_copy, netlist_path),
-    }
-    logs, seconds = run_all({name: (os.path.join(work_dir, name), deck)
-                             for name, deck in runs.items()}, jobs)
+    prepared = []
+    for work_dir, temp in sets:
+        work_dir = os.path.abspath(work_dir)
+        os.makedirs(work_dir, exist_ok=True)
+        header_copy = header_at(header, temp, work_dir)
+        core = os.path.join(work_dir, "adc_core.spice")
+        with open(core, "w") as handle:
+            handle.write(core_text())
+        probes = os.path.join(work_dir, "probe_cells.spice")
+        with open(probes, "w") as handle:
+            handle.write(probe_cells(netlist_path))
+        prepared.append((work_dir, temp, {
+            "transfer": transfer_deck(header_copy, netlist_path, core, points),
+            "noise_amplify": noise_deck(header_copy, netlist_path, probes, amplify=True),
+            "noise_sample": noise_deck(header_copy, netlist_path, probes, amplify=False),
+            "comparator": comparator_deck(header_copy, netlist_path),
+        }))
+    jobs_by_key = {}
+    for name in ("transfer", "noise_amplify", "noise_sample", "comparator"):
+        for index, (work_dir, _, runs) in enumerate(prepared):
+            jobs_by_key[(index, name)] = (os.path.join(work_dir, name), runs[name])
+    logs, seconds = run_all(jobs_by_key, jobs * len(prepared))
+    return [_analyse(work_dir, temp, points, netlist_path,
+                     {name: logs[(index, name)] for name in runs},
+                     {name: seconds[(index, name)] for name in runs})
+            for index, (work_dir, temp, runs) in enumerate(prepared)]
 
+
+def _analyse(work_dir, temp, points, netlist_path, logs, seconds):
     params_a, params_b, settling, figures = transfer_stages(os.path.join(work_dir, "transfer"),
                                                             points)
 

@@ -142,9 +142,11 @@ drives the RTL with decisions from the error model on six parameter sets (stage 
 DAC steps within 1 %, offsets of 15 mV, comparator thresholds of 25 mV) and a run of random
 decisions and trim words, and checks the weight word and every code against the product code. It
 also checks that a forced frame samples vcm at k = 0. A reset test in Icarus counts outputs that are
-unknown after reset. In the convert run the logic runs whole under d_cosim, its trim word from the
-model at that corner, and the bench fails if one of its codes differs from the product code of its
-record under that word.
+unknown after reset. In the convert run the logic runs whole under d_cosim with a fixed word on its
+trim pins (radices 1.802 and 1.797, offset +0.75 LSB, so that every field reaches the codes), and
+the bench fails if one of its codes differs from the product code of its record under that word.
+The word is fixed so that the transistor run starts at once, beside the model's block runs, rather
+than after them.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd) on the logic
 with the slow and fast corners and a 5 % derate, and the logic_flow bench reads its reports.

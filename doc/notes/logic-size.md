@@ -1,24 +1,41 @@
-# Size of the logic
+# Size of the logic and the time of its flow
 
 ## What was found
-The routed logic has 13,336 standard cells and 114,059 um2 of cell area on a die of 461 um by
-461 um, more than eight times the drawn MDAC stage. One pass through the stock OpenROAD flow takes
-about 47 CPU-minutes on one core, most of it in detailed routing, and the flow reports 0.27 mW at
-tt against the 0.2 mW the plan allowed. Every figure of the logic's rows is met (logic_flow bench in the CI run of b421212; the 47
-CPU-minutes are one run by hand on one core).
+The routed logic has about 13,300 standard cells and 114,000 um2 of cell area, more than eight
+times the drawn MDAC stage, and the flow reports 0.27 mW at tt against the 0.2 mW the plan
+allowed. Every figure of the logic's rows is met. The stock OpenROAD flow on it took 1,036 s wall
+and 4,107 CPU-s in the CI run of 637db15, the longest run of CI, and because the logic_flow bench
+is the last one signoff starts, CI took 33 minutes on 8 cores against the 30 it may take.
 
 ## Cause
 The word engine and the product code hold four parallel multipliers and a divider that makes four
-quotient bits a period. Before mapping, the word engine has about 11,500 generic gates and the
-product code about 6,200, against 270 for the sequencer. The product code multiplies two weights
-a period, so that each frame's code is ready when its record is complete, and the word engine
-chains two multiplies a period, so that a new word is prepared in 15 periods. The convert run
-needs the word on the trim pins in use by the first level frame, 32 periods after reset.
+quotient bits a period (synthesised alone with Yosys and the typical Liberty: word engine
+63,900 um2, of which its two 26 x 24 multipliers are about 40,000; product code 35,000 um2, of
+which its two 26 x 16 multipliers are about 26,700; sequencer 2,600 um2). In the flow, two steps
+took most of the time: the routability-driven global placement, which iterated for about four
+minutes at 50 % utilisation and a placement density of 0.65, and the detailed router, which
+started from about 6,000 violations.
 
-## Fix, not made yet
-Compute the 16 code weights once for each new word into registers (about 416 flip-flops), so the
-product code only adds, and share one multiplier between the weight preparation and the radix
-measurement. A multiplier that works a few bits a period keeps the preparation inside the 32
-periods that the convert run allows only if the convert run gives the logic one frame more before
-the first level. The bit-true product code stays as it is, because the weights are the same
-truncated chain.
+## What was tried
+1. Weights in registers (not kept). The product code held the 16 code weights of the word in use
+   in two rotating registers of 8 x 26 bits, written by the word engine during one whole frame
+   after each new word, and only added; its multipliers were gone. It passed the cocotb bench
+   (0 failures on every run), the trim bench and the planted logic fault, but a new word came into
+   use up to 32 periods after the change instead of 23. Through the flow, by hand on 8 threads at
+   35 % utilisation: 11,098 cells and 101,803 um2 against 13,562 and 115,757 for the kept logic
+   with the same settings, 10.8 against 10.9 minutes of flow, and 0.381 mW against 0.274 mW,
+   because the 416 added flip-flops clock every period and the vectorless estimate gives them its
+   default activity. The flow was no faster and the power rose, so the multipliers stay.
+2. Timing-driven placement off at 50 % (by hand, while a convert run shared the machine for half
+   of it): global placement still took 3.1 minutes, in its routability iterations, and detailed
+   routing 8.6 minutes; 76 CPU-minutes in all.
+3. 35 % utilisation, placement density 0.5 and timing-driven placement off (kept): global placement
+   49 s, detailed routing 5.4 minutes, the whole flow 10.9 minutes wall and 46 CPU-minutes by hand
+   on 8 threads, against about 68 CPU-minutes before; zero violations, setup slack 106.8 ns, hold
+   slack 0.103 ns. The die grows from 461 um to 511 um a side.
+
+## Fix
+The flow settings of attempt 3 in flow/config.mk. The benches around the flow were also made to
+use their cores better: the model bench runs its 25 C and row-temperature block runs side by side,
+and the convert run starts its transistor run at once, beside the model's block runs, with a fixed
+word on the trim pins instead of the model's word, which was known only after them.
