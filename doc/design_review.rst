@@ -163,7 +163,7 @@ run.
 Runs for these tables
 ---------------------
 
-Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit b421212. In them the
+Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 053ed18. In them the
 MDAC stages are extracted (fingers merged, see the README), and the comparators, the bias and ctrl
 are schematics with junction areas and estimated wire loads. Model figures come from the error
 model with its parameters from ngspice runs at the same corner. Every command runs from the
@@ -194,7 +194,7 @@ project's root.
   referred to the input. Without noise the model gives 61.40 dB, so the distortion is far below the
   240 uV that the plan allowed. The stretch row of 60 dB is missed (see the note on the OTA noise
   factor).
-* Finding 7. CI: 1.72 mW for adc_core at tt. The logic_flow bench reports 0.269 mW for the
+* Finding 7. CI: 1.72 mW for adc_core at tt. The logic_flow bench reports 0.274 mW for the
   logic at tt from report_power on the routed design (a vectorless estimate), and the datasheet
   adds the two with their sources.
 * Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.7999
@@ -211,10 +211,10 @@ project's root.
   merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). With the
   whole logic and the model's block runs in it, a run at tt took 494 CPU-s, once the logic's ports
   that the run does not read were left out of d_cosim (see the note on the convert run time with
-  the whole logic). CI of commit b421212 took 1,925 s on 8 cores and 11,049 CPU-s, which makes at
-  least 92 minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit
-  (commit 11d66f9 took 2,207 s with ``taskset -c 0,1``). The 8-core run is 2 minutes over the
-  30 minutes that CI aims at, because the flow of the logic ran last (see the README).
+  the whole logic). CI of commit 053ed18 took 1,782 s on 8 cores and 11,695 CPU-s, which makes at
+  least 98 minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit
+  (commit 11d66f9 took 2,207 s with ``taskset -c 0,1``). The flow of the logic runs last and sets
+  the end of the run (see the README and the note on the size of the logic).
 * Finding 12. CI: model_agreement of 0.0984, 0.0512 and 0.1101 LSB RMS at tt, ss and ff, both
   sides decoded with the nominal radix and without offset removal or line fit. The model's radices
   are within 0.0005 of the transistors' and its offsets agree (0 LSB on both sides). At the nominal

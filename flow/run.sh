@@ -13,6 +13,10 @@ cd "$work"
 # Routing takes most of the flow's time and uses every core it is given. signoff sets
 # OMP_NUM_THREADS=1 for its simulators, and nproc would report that instead of the cores.
 cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# OpenMP threads that wait at a barrier spin by default. Beside the converter's simulations that
+# took global placement from under one minute to four, so waiting threads sleep instead.
+export OMP_WAIT_POLICY=PASSIVE
 orfs=(make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       NUM_CORES="$cores" "$@")
 "${orfs[@]}" finish

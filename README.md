@@ -168,12 +168,11 @@ the product code. The INL rows are judged with exactly this word.
 ## Results
 
 Every locked row of the specification, with the figure, the run that made it and where it comes
-from. Each figure is from the CI run of commit b421212 (`.ci/run` on a fresh clone, see Run time),
-and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. That run ended in SIGNOFF
-FAIL for one reason only: `signoff/pending` still listed the three logic_flow rows, which the run
-met, and signoff requires a pending row with nothing failing under it to be removed. The rows are
-removed since, and the CI run of commit 637db15 ended in SIGNOFF PASS for both configurations with
-the same figures. "Extracted" means the drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
+from. Each figure is from the CI run of commit 053ed18 (`.ci/run` on a fresh clone with an empty
+HOME, SIGNOFF PASS for both configurations, see Run time), and
+`signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. The figures of the
+simulations equal those of the earlier CI runs of b421212 and 637db15, and only the logic_flow
+figures moved, with the flow's new floorplan. "Extracted" means the drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
 and ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix
 both, and signoff labels them schematic. "Model" figures come from the error model with parameters
 from ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
@@ -196,8 +195,8 @@ from ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
 | logic_bench | 0 failures | 0 | tt | RTL | logic_sim | met |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL | logic_sim | met |
 | logic_violations | 0 | 0 | slow and fast | flow | logic_flow | met |
-| logic_setup_slack | at least 0 ns | 107.700 ns | slow and fast, 5 % derate | flow | logic_flow | met |
-| logic_hold_slack | at least 0 ns | 0.110 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| logic_setup_slack | at least 0 ns | 106.839 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| logic_hold_slack | at least 0 ns | 0.103 ns | slow and fast, 5 % derate | flow | logic_flow | met |
 | sndr_stretch | at least 60 dB (stretch) | 59.34 dB | ss, 125 C | model | model | missed, printed only |
 | inl_stretch | at most 1 LSB (stretch) | 0.188 LSB | -40 and 125 C | model | model | met |
 
@@ -218,7 +217,7 @@ measured by the calibration are 0 LSB at tt, ss and ff and -1.25, -8.75 and -0.7
 tt samples. Every run codes the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is
 removed, and in every run the logic's codes equal the product code of their records under the word
 on its trim pins. adc_core draws 1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's power
-is not in these figures, because it runs under d_cosim. The flow reports 0.269 mW for it at
+is not in these figures, because it runs under d_cosim. The flow reports 0.274 mW for it at
 tt (a vectorless estimate).
 
 ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
@@ -231,20 +230,20 @@ hand (tests/test_loopgain.py).
 
 | What | Figure | Run |
 |---|---|---|
-| one convert run at tt, 27.1 us and 13 frames, with the model's block runs first | 8.0 minutes wall, 494 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0` on the tree that became commit 402db2f, beside other simulations |
+| the convert runs at tt, 27.1 us and 13 frames each, the nominal one with the model's block runs beside its transistor run | 8.1 minutes wall for the nominal run and three samples, 1,773 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt` on the tree that became commit 053ed18, beside a flow run |
 | the model's block runs at one temperature | 81 to 118 CPU-s | the block_cpu_s figures of the model bench |
-| one model run (block runs at 25 C and at the row's temperature, ramp and sine) | 3.1 minutes wall, 213 CPU-s | `signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` |
-| the logic through the stock OpenROAD flow | 949 s wall, 3,919 CPU-s on 8 threads; 2,550 s on one core | the logic_flow bench in CI, and one run by hand with `taskset` |
+| one model run (block runs at 25 C and at the row's temperature side by side, ramp and sine) | 2.2 minutes wall, 253 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` on the tree that became commit 053ed18, beside a flow run |
+| the logic through the stock OpenROAD flow | 917 s wall, 3,813 CPU-s on 8 threads beside the convert runs; 9.1 minutes and 36 CPU-minutes alone, with waiting threads asleep | the logic_flow bench in the CI run of 053ed18, and one run by hand of `flow/run.sh` |
 | the cocotb bench and reset test | about 9 CPU-s | logic_sim |
-| `.ci/run` on 8 cores | 1,925 s wall (32 min), 11,049 CPU-s | fresh clone of b421212, empty HOME |
-| `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s, SIGNOFF PASS for both configurations, the same figures as b421212 | fresh clone of 637db15 (pending rows removed), empty HOME |
-| `.ci/run` on 2 cores | not run for this commit; its 11,049 CPU-s make at least 92 minutes on 2 cores | |
+| `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 637db15, empty HOME |
+| `.ci/run` on 8 cores | 1,782 s wall (29.7 min), 11,695 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 053ed18, empty HOME |
+| `.ci/run` on 2 cores | not run; 11,695 CPU-s make at least 98 minutes on 2 cores | |
 
-In the run of b421212 the spec checks took 1,695 s and the faults 220 s after them. signoff started
-the flow only after most of the simulations had finished, so its 949 s stood at the end of the
-run, and the whole run missed the 30 minutes that CI aims at by 2 minutes. The flow bench now
-states its 60-minute limit (`minutes = 60`), which signoff's default of 30 would not cover on
-2 cores. The logic's size is the cause of the flow's time (see the note on the size of the logic).
+signoff starts the flow after most of the simulations, because its rows come last, so the flow
+sets the end of the spec checks. In the run of 053ed18 it started 739 s into them and took 917 s,
+its global placement four times as long as alone, and the faults took 103 s after them. The flow
+now lets its waiting threads sleep (see the note on the size of the logic). The flow bench states
+its 60-minute limit (`minutes = 60`), which signoff's default of 30 would not cover on 2 cores.
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of

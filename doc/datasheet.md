@@ -97,7 +97,7 @@ word (doc/trim.md has the procedure and its run on the RTL).
 
 ## Performance
 
-Every figure below is from the CI run of commit b421212 (`.ci/run` on a fresh clone, signoff's own
+Every figure below is from the CI run of commit 053ed18 (`.ci/run` on a fresh clone, signoff's own
 runs), and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means
 the drawn MDAC stage with its wire capacitances; the comparators, the bias and ctrl are schematics
 with junction areas and estimated wire loads. "Model" figures come from the error model, whose
@@ -152,8 +152,8 @@ trimmed at 25 C.
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
 | adc_core: both stages, comparators, bias, ctrl and its control gates | 1.72 mW | extracted stages, other blocks schematic, mean supply power over nine conversions (convert) |
-| logic at 4 MHz | 0.269 mW | report_power of the routed logic at the typical Liberty, default switching activity, a vectorless estimate (logic_flow) |
-| total | 1.99 mW | |
+| logic at 4 MHz | 0.274 mW | report_power of the routed logic at the typical Liberty, default switching activity, a vectorless estimate (logic_flow) |
+| total | 2.00 mW | |
 
 The logic runs under d_cosim in the transistor runs and draws no supply current there, so its
 share comes from the flow. adc_core draws 1.01 mW at ss (1.62 V, -40 C) and 3.15 mW at ff (1.98 V,
@@ -167,10 +167,10 @@ The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`), time
 | Figure | Limit | Value |
 |---|---|---|
 | routing and antenna violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | 107.700 ns |
-| worst hold slack, slow and fast | at least 0 ns | 0.110 ns |
-| standard cells | | 13,336 |
-| cell area | | 114,059 um2 on a die of 461 um by 461 um |
+| worst setup slack, slow and fast | at least 0 ns | 106.839 ns |
+| worst hold slack, slow and fast | at least 0 ns | 0.103 ns |
+| standard cells | | 13,562 |
+| cell area | | 115,757 um2 on a die of 551 um by 551 um, 35 % utilisation |
 
 The cocotb bench (logic_sim) counts no failure in its checks of the weight word and the codes
 against the bit-true product code, and the reset test finds no unknown output. The logic is more

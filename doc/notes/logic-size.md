@@ -32,10 +32,17 @@ started from about 6,000 violations.
 3. 35 % utilisation, placement density 0.5 and timing-driven placement off (kept): global placement
    49 s, detailed routing 5.4 minutes, the whole flow 10.9 minutes wall and 46 CPU-minutes by hand
    on 8 threads, against about 68 CPU-minutes before; zero violations, setup slack 106.8 ns, hold
-   slack 0.103 ns. The die grows from 461 um to 511 um a side.
+   slack 0.103 ns. The die grows from 461 um to 551 um a side.
+4. In CI (fresh clone of 053ed18) the flow with these settings took 917 s wall and 3,813 CPU-s,
+   because it shares the machine with the convert runs for its first half. Global placement took
+   4.1 minutes there against 0.8 by hand. OpenMP's threads spin while they wait at a barrier, and
+   beside other processes the spinning takes the time. With eight busy loops beside it, global
+   placement took 4.3 minutes and 987 CPU-s as installed and 1.3 minutes and 61 CPU-s with
+   OMP_WAIT_POLICY=PASSIVE (by hand, to the end of placement). On an idle machine the whole flow
+   with waiting threads asleep took 9.1 minutes and 36 CPU-minutes.
 
 ## Fix
-The flow settings of attempt 3 in flow/config.mk. The benches around the flow were also made to
+The flow settings of attempt 3 in flow/config.mk, and OMP_WAIT_POLICY=PASSIVE in flow/run.sh. The benches around the flow were also made to
 use their cores better: the model bench runs its 25 C and row-temperature block runs side by side,
 and the convert run starts its transistor run at once, beside the model's block runs, with a fixed
 word on the trim pins instead of the model's word, which was known only after them.
