@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
-# cores this make may use, which taskset narrows
-JOBS ?= $(shell nproc)
+# signoff's runs at once: twice the cores this make may use (which taskset narrows), so that the
+# logic's flow, whose rows come last, starts while the simulations still run at a lower priority
+JOBS ?= $(shell echo $$((2 * $$(nproc))))
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 

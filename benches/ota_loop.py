@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from gilt_radix import loopgain, netlist, probe  # noqa: E402
+from gilt_radix import blocks, loopgain, netlist, probe  # noqa: E402
 
 RESIDUES = {"pos": 0.6, "mid": 0.0, "neg": -0.6}
 TOP_DROP = 0.088       # top plates settle this far under vtop in amplify (transient at tt)
@@ -170,6 +170,7 @@ def simulate(folder, text):
     log = os.path.join(folder, "loop.log")
     with open(os.path.join(folder, "ngspice.out"), "w") as out:
         result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder,
+                                preexec_fn=blocks.lower_priority,
                                 stdout=out, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()

@@ -47,6 +47,9 @@ NOISE_SWEEP = "dec 20 100 100g"
 BOLTZMANN = 1.380649e-23
 
 # RUNS
+# Our simulations run at a lower priority than the logic's flow, which signoff starts among the
+# last runs and whose steps wait on each other: the simulations then fill the cores it leaves.
+SIMULATION_NICE = 10
 # The transfer run of one temperature takes about 95 s on an idle core and the three others
 # about 15 s between them, so two at a time finish with the transfer run.
 JOBS_PER_TEMPERATURE = 2
@@ -109,6 +112,11 @@ def core_text():
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
+def lower_priority():
+    """preexec_fn of a simulation: below the flow's priority."""
+    os.nice(SIMULATION_NICE)
+
+
 def start(folder, deck):
     """Write the deck and its .spiceinit into folder and start ngspice there."""
     os.makedirs(folder, exist_ok=True)
@@ -120,6 +128,7 @@ def start(folder, deck):
         handle.write(deck)
     output = open(os.path.join(folder, "ngspice.out"), "w")
     process = subprocess.Popen(["ngspice", "-b", "-o", "deck.log", "deck.sp"], cwd=folder,
+                               preexec_fn=lower_priority,
                                stdout=output, stderr=subprocess.STDOUT)
     return process, output
 
