@@ -1,5 +1,9 @@
 """Block simulations that give the error model its parameters at one corner."""
 
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -72,17 +76,24 @@ class Characterization:
     figures: dict = field(default_factory=dict)     # name to value, in printing order
     cpu_seconds: dict = field(default_factory=dict)  # ngspice CPU time of each block
     sources: dict = field(default_factory=dict)      # cell to "extracted" or "schematic"
+    folder: str = ""                                 # where its block runs are
 
 
 # RUNS
 
-def header_at(header, temp, folder):
-    """A copy of the corner's header with its .temp line set to temp."""
+def header_text(header, temp):
+    """The corner's header with its .temp line set to temp."""
     with open(header) as handle:
         text = handle.read()
     text, count = re.subn(r"(?mi)^\.temp\s+\S+\s*$", f".temp {temp}", text)
     if count != 1:
         raise SimulationError(f"{header} has {count} .temp lines, not one")
+    return text
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's header with its .temp line set to temp."""
+    text = header_text(header, temp)
     path = os.path.join(folder, f"header_{temp}.spice")
     with open(path, "w") as handle:
         handle.write(text)
@@ -563,12 +574,102 @@ def characterize(work_dir, header, netlist_path, temp, jobs=JOBS_PER_TEMPERATURE
     return characterize_all([(work_dir, temp)], header, netlist_path, jobs)[0]
 
 
-def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE):
+def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE, shared=None):
     """characterize() at several temperatures, [(work_dir, temp), ...], with all runs side by side.
 
     The transfer runs take most of the time, so they start first, and at most `jobs` runs a
-    temperature go at once.
+    temperature go at once. With a shared folder, a set whose decks and included files another
+    run has already simulated is read from there instead, or waited for while that run is at it.
     """
+    if shared is None:
+        return _characterize_now(sets, header, netlist_path, jobs)
+    os.makedirs(shared, exist_ok=True)
+    keys = [_set_key(header, netlist_path, temp) for _, temp in sets]
+    results, locks, mine, theirs = {}, {}, [], []
+    try:
+        for index, key in enumerate(keys):
+            found = _shared_result(shared, key)
+            if found is not None:
+                results[index] = found
+                continue
+            lock = open(os.path.join(shared, key + ".lock"), "w")
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                lock.close()
+                theirs.append(index)
+                continue
+            locks[index] = lock
+            mine.append(index)
+        if mine:
+            made = _characterize_now([sets[index] for index in mine], header, netlist_path, jobs)
+            for index, result in zip(mine, made):
+                _store(shared, keys[index], result)
+                results[index] = result
+                locks.pop(index).close()
+        # another run holds these, so wait for its lock, and simulate here if it left nothing
+        for index in theirs:
+            with open(os.path.join(shared, keys[index] + ".lock"), "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                found = _shared_result(shared, keys[index])
+                if found is None:
+                    found = _characterize_now([sets[index]], header, netlist_path, jobs)[0]
+                    _store(shared, keys[index], found)
+                results[index] = found
+    finally:
+        for lock in locks.values():
+            lock.close()
+    return [results[index] for index in range(len(sets))]
+
+
+def shared_folder(run_folder):
+    """Folder that the runs of one signoff run share: three levels above a run's own folder
+    (build/signoff/NAME for spec/BENCH/RUN), which signoff empties when it starts."""
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
+        os.path.abspath(run_folder)))), "blocks_shared")
+
+
+def report_origin(results, run_folder):
+    """Say which block runs were made by another run of the same signoff run."""
+    for result in results:
+        if not result.folder.startswith(os.path.abspath(run_folder) + os.sep):
+            print(f"Block runs taken from {result.folder}, which another run made with the "
+                  "same decks.")
+
+
+def _set_key(header, netlist_path, temp):
+    """What the block runs of one temperature depend on, comments and folders left out."""
+    digest = hashlib.sha256()
+    with open(os.path.dirname(os.path.abspath(__file__)) + "/blocks.py", "rb") as handle:
+        digest.update(handle.read())
+    with open(netlist_path) as handle:
+        netlist_text = handle.read()
+    for text in (header_text(header, temp), netlist_text):
+        digest.update("\n".join(line for line in text.splitlines()
+                                if not line.lstrip().startswith("*")).encode())
+    digest.update(core_text().encode())
+    return digest.hexdigest()[:24]
+
+
+def _shared_result(shared, key):
+    path = os.path.join(shared, key + ".json")
+    if not os.path.exists(path):
+        return None
+    with open(path) as handle:
+        data = json.load(handle)
+    return Characterization(stage_a=Stage(**data["stage_a"]), stage_b=Stage(**data["stage_b"]),
+                            figures=data["figures"], cpu_seconds=data["cpu_seconds"],
+                            sources=data["sources"], folder=data["folder"])
+
+
+def _store(shared, key, result):
+    path = os.path.join(shared, key + ".json")
+    with open(path + ".part", "w") as handle:
+        json.dump(dataclasses.asdict(result), handle)
+    os.replace(path + ".part", path)
+
+
+def _characterize_now(sets, header, netlist_path, jobs):
     netlist_path = os.path.abspath(netlist_path)
     points = transfer_points()
     prepared = []
@@ -635,4 +736,5 @@ def _analyse(work_dir, temp, points, netlist_path, logs, seconds):
         stages.append(Stage(gain=gain, dac_step=dac_step, offset=offset, cubic=cubic,
                             settling=settling, noise=stage_noise, threshold=threshold_mv / 1e3,
                             carry=CARRY, coupling=float(coupling), vin_noise=sample_noise))
-    return Characterization(stages[0], stages[1], figures, seconds, cell_sources(netlist_path))
+    return Characterization(stages[0], stages[1], figures, seconds, cell_sources(netlist_path),
+                            work_dir)

@@ -42,7 +42,15 @@ started from about 6,000 violations.
    with waiting threads asleep took 9.1 minutes and 36 CPU-minutes.
 
 ## Fix
-The flow settings of attempt 3 in flow/config.mk, and OMP_WAIT_POLICY=PASSIVE in flow/run.sh. The benches around the flow were also made to
-use their cores better: the model bench runs its 25 C and row-temperature block runs side by side,
-and the convert run starts its transistor run at once, beside the model's block runs, with a fixed
-word on the trim pins instead of the model's word, which was known only after them.
+The flow settings of attempt 3 in flow/config.mk, and OMP_WAIT_POLICY=PASSIVE in flow/run.sh.
+The runs around the flow were also made to use the machine better:
+- The model bench runs its 25 C and row-temperature block runs side by side, and the convert run
+  starts its transistor run at once, beside the model's block runs, with a fixed word on the trim
+  pins instead of the model's word, which was known only after them.
+- `make check` lets signoff run twice as many runs at once as there are cores, so the flow starts
+  halfway through the simulations (488 s into the spec checks of 9565eb8 against 862 s in
+  4ff8f4c), and the project's own ngspice runs take a nice value of 10, so they give way to it.
+  The flow still took 1,020 s there, because the simulations share the cores' hyperthreads.
+- The block runs of one corner and temperature are made once in a signoff run and shared by the
+  model and convert runs that need them (gilt_radix/blocks.py), which leaves 9 of the 15 sets of
+  block runs.
