@@ -163,7 +163,7 @@ run.
 Runs for these tables
 ---------------------
 
-Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 053ed18. In them the
+Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit cb6fff9. In them the
 MDAC stages are extracted (fingers merged, see the README), and the comparators, the bias and ctrl
 are schematics with junction areas and estimated wire loads. Model figures come from the error
 model with its parameters from ngspice runs at the same corner. Every command runs from the
@@ -211,8 +211,8 @@ project's root.
   merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). With the
   whole logic and the model's block runs in it, a run at tt took 494 CPU-s, once the logic's ports
   that the run does not read were left out of d_cosim (see the note on the convert run time with
-  the whole logic). CI of commit 053ed18 took 1,782 s on 8 cores and 11,695 CPU-s, which makes at
-  least 98 minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit
+  the whole logic). CI of commit cb6fff9 took 1,462 s on 8 cores and 9,662 CPU-s, which makes at
+  least 81 minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit
   (commit 11d66f9 took 2,207 s with ``taskset -c 0,1``). The flow of the logic runs last and sets
   the end of the run (see the README and the note on the size of the logic).
 * Finding 12. CI: model_agreement of 0.0984, 0.0512 and 0.1101 LSB RMS at tt, ss and ff, both

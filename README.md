@@ -168,11 +168,11 @@ the product code. The INL rows are judged with exactly this word.
 ## Results
 
 Every locked row of the specification, with the figure, the run that made it and where it comes
-from. Each figure is from the CI run of commit 053ed18 (`.ci/run` on a fresh clone with an empty
+from. Each figure is from the CI run of commit cb6fff9 (`.ci/run` on a fresh clone with an empty
 HOME, SIGNOFF PASS for both configurations, see Run time), and
 `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. The figures of the
-simulations equal those of the earlier CI runs of b421212 and 637db15, and only the logic_flow
-figures moved, with the flow's new floorplan. "Extracted" means the drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
+simulations equal those of the earlier CI runs of b421212, 637db15, 053ed18 and 9565eb8, and only
+the logic_flow figures moved, with the flow's new floorplan. "Extracted" means the drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
 and ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix
 both, and signoff labels them schematic. "Model" figures come from the error model with parameters
 from ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
@@ -231,19 +231,23 @@ hand (tests/test_loopgain.py).
 | What | Figure | Run |
 |---|---|---|
 | the convert runs at tt, 27.1 us and 13 frames each, the nominal one with the model's block runs beside its transistor run | 8.1 minutes wall for the nominal run and three samples, 1,773 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt` on the tree that became commit 053ed18, beside a flow run |
+| the nominal convert run at tt alone | 5.3 minutes wall, 447 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0` on the tree that became commit cb6fff9 |
 | the model's block runs at one temperature | 81 to 118 CPU-s | the block_cpu_s figures of the model bench |
 | one model run (block runs at 25 C and at the row's temperature side by side, ramp and sine) | 2.2 minutes wall, 253 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` on the tree that became commit 053ed18, beside a flow run |
-| the logic through the stock OpenROAD flow | 917 s wall, 3,813 CPU-s on 8 threads beside the convert runs; 9.1 minutes and 36 CPU-minutes alone, with waiting threads asleep | the logic_flow bench in the CI run of 053ed18, and one run by hand of `flow/run.sh` |
+| the logic through the stock OpenROAD flow | 882 s wall, 2,953 CPU-s on 8 threads beside the simulations; 9.1 minutes and 36 CPU-minutes alone | the logic_flow bench in the CI run of cb6fff9, and one run by hand of `flow/run.sh` with OMP_WAIT_POLICY=PASSIVE |
 | the cocotb bench and reset test | about 9 CPU-s | logic_sim |
 | `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 637db15, empty HOME |
 | `.ci/run` on 8 cores | 1,782 s wall (29.7 min), 11,695 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 053ed18, empty HOME |
-| `.ci/run` on 2 cores | not run; 11,695 CPU-s make at least 98 minutes on 2 cores | |
+| `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s, SIGNOFF PASS for both configurations | fresh clone of cb6fff9, empty HOME |
+| `.ci/run` on 2 cores | not run; 9,662 CPU-s make at least 81 minutes on 2 cores | |
 
-signoff starts the flow after most of the simulations, because its rows come last, so the flow
-sets the end of the spec checks. In the run of 053ed18 it started 739 s into them and took 917 s,
-its global placement four times as long as alone, and the faults took 103 s after them. The flow
-now lets its waiting threads sleep (see the note on the size of the logic). The flow bench states
-its 60-minute limit (`minutes = 60`), which signoff's default of 30 would not cover on 2 cores.
+signoff starts the runs in the order of the specification's rows, and the logic's rows come last,
+so the flow sets the end of the spec checks. `make check` therefore lets signoff run twice as many
+runs at once as there are cores, our own ngspice runs take a nice value of 10, and the block runs
+that several model and convert runs need are made once and shared. In the run of cb6fff9 the flow
+started 414 s into the spec checks (739 s in the run of 053ed18), the spec checks took 1,305 s and
+the faults 135 s after them (see the note on the size of the logic). The flow bench states its
+60-minute limit (`minutes = 60`), which signoff's default of 30 would not cover on 2 cores.
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of

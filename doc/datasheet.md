@@ -97,7 +97,7 @@ word (doc/trim.md has the procedure and its run on the RTL).
 
 ## Performance
 
-Every figure below is from the CI run of commit 053ed18 (`.ci/run` on a fresh clone, signoff's own
+Every figure below is from the CI run of commit cb6fff9 (`.ci/run` on a fresh clone, signoff's own
 runs), and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means
 the drawn MDAC stage with its wire capacitances; the comparators, the bias and ctrl are schematics
 with junction areas and estimated wire loads. "Model" figures come from the error model, whose

@@ -54,3 +54,6 @@ The runs around the flow were also made to use the machine better:
 - The block runs of one corner and temperature are made once in a signoff run and shared by the
   model and convert runs that need them (gilt_radix/blocks.py), which leaves 9 of the 15 sets of
   block runs.
+
+In CI on a fresh clone of cb6fff9 the flow started 414 s into the spec checks and took 882 s and
+2,953 CPU-s, and the whole of `.ci/run` took 1,462 s and 9,662 CPU-s on 8 cores.
