@@ -85,7 +85,6 @@ def main():
             characterized = blocks.characterize_all(
                 [(os.path.join(folder, "model"), float(os.environ["SIGNOFF_TEMP"]))],
                 header, netlist, shared=blocks.shared_folder(folder))[0]
-            blocks.report_origin([characterized], folder)
             converter = model.Converter(characterized.stage_a, characterized.stage_b)
             model_records = converter.calibration_records()
             model_word = product.measure(*model_records)

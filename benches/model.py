@@ -74,7 +74,6 @@ def main():
     # temperature, so each set is simulated once in a signoff run.
     characterized = blocks.characterize_all(sets, header, netlist,
                                             shared=blocks.shared_folder(folder))
-    blocks.report_origin(characterized, folder)
     trim_blocks, row_blocks = characterized[0], characterized[-1]
     sources = ", ".join(f"{cell} {kind}" for cell, kind in sorted(row_blocks.sources.items()))
     print(f"Every figure below comes from the error model at corner {corner}. Its parameters "

@@ -565,21 +565,15 @@ def noise_deck(header, cells, probes, amplify):
 
 # CHARACTERIZATION
 
-def characterize(work_dir, header, netlist_path, temp, jobs=JOBS_PER_TEMPERATURE):
-    """Stage A and B of the error model at the corner of header and netlist, at temp.
+def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE, shared=None):
+    """Stage A and B of the error model at the corner of header and netlist, one Characterization
+    for each (work_dir, temp) of sets, with all their block runs side by side.
 
     Each block is one ngspice run in its own folder of work_dir. Any failed run, or a figure
-    it did not print, raises SimulationError.
-    """
-    return characterize_all([(work_dir, temp)], header, netlist_path, jobs)[0]
-
-
-def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE, shared=None):
-    """characterize() at several temperatures, [(work_dir, temp), ...], with all runs side by side.
-
-    The transfer runs take most of the time, so they start first, and at most `jobs` runs a
-    temperature go at once. With a shared folder, a set whose decks and included files another
-    run has already simulated is read from there instead, or waited for while that run is at it.
+    it did not print, raises SimulationError. The transfer runs take most of the time, so they
+    start first, and at most `jobs` runs a temperature go at once. With a shared folder, a set
+    that another run has already simulated is read from there, or waited for while that run is at
+    it, and the run says where its block runs were made.
     """
     if shared is None:
         return _characterize_now(sets, header, netlist_path, jobs)
@@ -619,29 +613,24 @@ def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE, shar
     finally:
         for lock in locks.values():
             lock.close()
+    for index, (work_dir, _) in enumerate(sets):
+        if results[index].folder != os.path.abspath(work_dir):
+            print(f"Block runs taken from {results[index].folder}, which another run made with "
+                  "the same decks.")
     return [results[index] for index in range(len(sets))]
 
 
 def shared_folder(run_folder):
     """Folder that the runs of one signoff run share: three levels above a run's own folder
-    (build/signoff/NAME for spec/BENCH/RUN), which signoff empties when it starts."""
+    (build/signoff/NAME for spec/BENCH/RUN), which signoff empties when it starts, so the code
+    that made a stored set is the code that reads it."""
     return os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
         os.path.abspath(run_folder)))), "blocks_shared")
-
-
-def report_origin(results, run_folder):
-    """Say which block runs were made by another run of the same signoff run."""
-    for result in results:
-        if not result.folder.startswith(os.path.abspath(run_folder) + os.sep):
-            print(f"Block runs taken from {result.folder}, which another run made with the "
-                  "same decks.")
 
 
 def _set_key(header, netlist_path, temp):
     """What the block runs of one temperature depend on, comments and folders left out."""
     digest = hashlib.sha256()
-    with open(os.path.dirname(os.path.abspath(__file__)) + "/blocks.py", "rb") as handle:
-        digest.update(handle.read())
     with open(netlist_path) as handle:
         netlist_text = handle.read()
     for text in (header_text(header, temp), netlist_text):
