@@ -239,6 +239,7 @@ hand (tests/test_loopgain.py).
 | `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 637db15, empty HOME |
 | `.ci/run` on 8 cores | 1,782 s wall (29.7 min), 11,695 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 053ed18, empty HOME |
 | `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s, SIGNOFF PASS for both configurations | fresh clone of cb6fff9, empty HOME |
+| `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s, SIGNOFF PASS for both configurations, the same figures | fresh clone of 1892a22, empty HOME |
 | `.ci/run` on 2 cores | not run; 9,662 CPU-s make at least 81 minutes on 2 cores | |
 
 signoff starts the runs in the order of the specification's rows, and the logic's rows come last,
