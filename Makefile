@@ -6,7 +6,7 @@ JOBS ?= $(shell echo $$((2 * $$(nproc))))
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 
-.PHONY: all rtl layout extracted plots test check signoff convert trim flow threshold-shift crossings clean
+.PHONY: all rtl layout extracted plots test check signoff convert trim flow threshold-shift offset-readback crossings clean
 
 all: rtl extracted
 
@@ -71,6 +71,10 @@ trim: rtl extracted
 # design review: both comparator thresholds moved by +47 mV and -47 mV, in patched copies
 threshold-shift: rtl extracted
 	tests/threshold_shift.sh
+
+# design review: known offsets of +30 mV and -30 mV read back by the comparator offset search
+offset-readback:
+	tests/offset_readback.sh
 
 # design review: each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high

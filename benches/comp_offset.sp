@@ -5,8 +5,8 @@ Comparator offset from a successive-approximation search at 4 MHz
 .param period=250n
 .param ps_delay=20n
 .param settle=0.5u
-.param decisions=9
-.param first_step=10.24m
+.param decisions=10
+.param first_step=20.48m
 .param first_fall={ps_delay + 115.25n}
 .param first_decision={first_fall + settle}
 .param stop_time={first_decision + (decisions - 1)*period + 35n}
@@ -28,7 +28,7 @@ rps ps_source ps 50
 
 * SEARCH
 * After each decision the level moves by half the previous step, down when d is high. The tested
-* levels reach +-20.4 mV, and the last step is 0.08 mV. The step is taken 40 to 101 ns after the
+* levels reach +-40.9 mV, and the last step is 0.08 mV. The step is taken 40 to 101 ns after the
 * decision, while amplify holds the inputs.
 vwindow window 0 pulse(0 1 {first_decision + 40n} 1n 1n 59n {period})
 bsearch 0 level i = -1p*{first_step/60n}*v(window)*pow(0.5, floor((time - {first_decision})/{period}))*(v(d) - v(db))/{vdd}

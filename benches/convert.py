@@ -10,7 +10,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from gilt_radix import blocks, calibration, linearity, model, product, records  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "convert.sp")
 LOGIC_TOP = os.path.join(ROOT, "benches", "convert_logic.sv")
 
 # Word on the logic's trim pins in every run. It is fixed, so that the transistor run can start
@@ -22,16 +21,6 @@ TRIM_WORD = product.word_from(1.802, 1.797, 0.75)
 
 class BenchError(Exception):
     pass
-
-
-# DECK
-def deck_text(header, netlist):
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    title, body = lines[0], lines[1:]
-    body = [line for line in body if not line.lower().startswith(".include cells/")]
-    text = "\n".join([title, f".include {header}", f".include {netlist}", blocks.core_text()] + body)
-    return text.replace("$ROOT", ROOT) + "\n"
 
 
 def compile_logic(folder, word):
@@ -50,7 +39,7 @@ def compile_logic(folder, word):
 
 def start(folder, header, netlist, word):
     compile_logic(folder, word)
-    return blocks.start(folder, deck_text(header, netlist))
+    return blocks.start(folder, blocks.bench_deck("convert", header, netlist))
 
 
 def power_of(log):
@@ -84,7 +73,7 @@ def main():
         if nominal:
             characterized = blocks.characterize_all(
                 [(os.path.join(folder, "model"), float(os.environ["SIGNOFF_TEMP"]))],
-                header, netlist, shared=blocks.shared_folder(folder))[0]
+                header, netlist)[0]
             converter = model.Converter(characterized.stage_a, characterized.stage_b)
             model_records = converter.calibration_records()
             model_word = product.measure(*model_records)

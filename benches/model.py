@@ -70,10 +70,7 @@ def main():
     sets = [(os.path.join(folder, "blocks_trim"), TRIM_TEMP)]
     if temp != TRIM_TEMP:
         sets.append((os.path.join(folder, "blocks_row"), temp))
-    # The model runs of a corner share its 25 C block runs, and the convert runs its own
-    # temperature, so each set is simulated once in a signoff run.
-    characterized = blocks.characterize_all(sets, header, netlist,
-                                            shared=blocks.shared_folder(folder))
+    characterized = blocks.characterize_all(sets, header, netlist)
     trim_blocks, row_blocks = characterized[0], characterized[-1]
     sources = ", ".join(f"{cell} {kind}" for cell, kind in sorted(row_blocks.sources.items()))
     print(f"Every figure below comes from the error model at corner {corner}. Its parameters "

@@ -1,9 +1,5 @@
 """Block simulations that give the error model its parameters at one corner."""
 
-import dataclasses
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -14,7 +10,6 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import netlist
 from .model import CARRY, DAC_STEP, Stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,11 +38,14 @@ AMPLIFY_NS = 100.0      # amplify-phase budget that the settling factor is taken
 SETTLED_V = (1e-3, 1e-4)
 SLOPE_STEP_V = 0.2      # least residue step that the settling is read from
 
+# BLOCK RUNS
+# run name to its deck under benches/, the longest first
+BLOCK_DECKS = {"transfer": "transfer", "noise_amplify": "noise_amplify",
+               "noise_sample": "noise_sample", "comparator": "comp_offset"}
+
 # NOISE
 UNITS_S, UNITS_F = 16, 20
 UNIT_CAP = 2e-15 * (3.52 + 0.15) ** 2       # MIM unit, F
-TOP_DROP = 0.08         # OTA input common mode under vtop in amplify
-NOISE_SWEEP = "dec 20 100 100g"
 BOLTZMANN = 1.380649e-23
 
 # RUNS
@@ -76,7 +74,6 @@ class Characterization:
     figures: dict = field(default_factory=dict)     # name to value, in printing order
     cpu_seconds: dict = field(default_factory=dict)  # ngspice CPU time of each block
     sources: dict = field(default_factory=dict)      # cell to "extracted" or "schematic"
-    folder: str = ""                                 # where its block runs are
 
 
 # RUNS
@@ -116,11 +113,45 @@ def cell_sources(netlist_path):
     return sources
 
 
-def core_text():
-    """adc_core as written, without the .include lines that bring in the leaf cells."""
-    with open(os.path.join(ROOT, "cells", "adc_core.spice")) as handle:
+def defined_cells(netlist_path):
+    with open(netlist_path) as handle:
+        return {match.group(1).lower() for match in
+                re.finditer(r"(?mi)^\.subckt\s+(\S+)", handle.read())}
+
+
+def _expand(path, listed, seen):
+    """Lines of a project file with each .include resolved: a cell that the netlist already
+    defines is dropped, any other project file is written out in place."""
+    folder = os.path.dirname(path)
+    with open(path) as handle:
         lines = handle.read().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+    kept = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if not match:
+            kept.append(line)
+            continue
+        name = match.group(1).strip("'\"")
+        target = os.path.join(ROOT, name) if os.path.exists(os.path.join(ROOT, name)) \
+            else os.path.join(folder, name)
+        if not os.path.exists(target):
+            raise SimulationError(f"{path} includes {name}, which is not there")
+        cell = os.path.splitext(os.path.basename(target))[0].lower()
+        if cell in listed or target in seen:
+            continue
+        seen.add(target)
+        kept += _expand(target, listed, seen)
+    return kept
+
+
+def bench_deck(bench, header, netlist_path):
+    """A plain deck of benches/ as the bench's run needs it: the corner's header and the signoff
+    netlist in place of the deck's own cell includes, and the levels above the listed cells
+    (adc_core) and any bench fragment written out."""
+    path = os.path.join(ROOT, "benches", bench + ".sp")
+    lines = _expand(path, defined_cells(netlist_path), set())
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist_path}"] + lines[1:])
+    return text.replace("$ROOT", ROOT) + "\n"
 
 
 def lower_priority():
@@ -258,81 +289,22 @@ def _pairs(text):
     return [f"{tokens[k]} {tokens[k + 1]}" for k in range(0, len(tokens), 2)]
 
 
-def supplies():
-    return [
-        "* SUPPLY AND REFERENCES",
-        "vdd vdd 0 {vdd}",
-        f"vrp_src vrp_s 0 {VREFP}",
-        "rrp vrp_s vrp_l 25",
-        "lrp vrp_l vrefp 1n",
-        f"vrn_src vrn_s 0 {VREFN}",
-        "rrn vrn_s vrn_l 25",
-        "lrn vrn_l vrefn 1n",
-        f"vcm_src vcm_s 0 {VCM}",
-        "rcm vcm_s vcm_l 25",
-        "lcm vcm_l vcm 1n",
-    ]
-
-
-def transfer_deck(header, cells, core, points):
+def transfer_sources(points):
+    """The PWL sources of vin, force_b and force_val in benches/transfer.sp for these points."""
     vin = [p[0] for p in points]
     high = "{vdd}"
     value = [high if p[1] > 0 else "0" for p in points]
     forced_b = [high if p[2] else "0" for p in points]
-    stop_ns = len(points) * PERIOD_NS + P1_FALL_NS
     # the level of period n is set in period n - 1
     inputs = {"inp": [f"{VCM + v / 2:.6f}" for v in vin],
               "inn": [f"{VCM - v / 2:.6f}" for v in vin]}
     lines = [
-        "stage transfer: adc_core with forced decisions, stage A sampling vin every period",
-        f".include {header}",
-        f".include {cells}",
-        f".include {core}",
-        "",
-        *supplies(),
-        "",
-        "* CLOCKS",
-        "vp1_src p1_s 0 pulse(0 {vdd} 5n 0.5n 0.5n 114.5n 250n)",
-        "rp1 p1_s p1 50",
-        "vp2_src p2_s 0 pulse(0 {vdd} 130n 0.5n 0.5n 114.5n 250n)",
-        "rp2 p2_s p2 50",
-        "",
-        "* INPUT",
         *_pwl("inp", "vinp", _steps(inputs["inp"], VIN_STEP_NS - PERIOD_NS, VIN_EDGE_NS), 100),
         *_pwl("inn", "vinn", _steps(inputs["inn"], VIN_STEP_NS - PERIOD_NS, VIN_EDGE_NS), 100),
-        "",
-        "* LOGIC INPUTS",
-        "* Stage A always takes force_val; stage B takes it where its residue stays in the swing.",
-        "vsel sel_in_src 0 0",
-        "rsel sel_in_src sel_in 50",
-        "vzero_a zero_a_src 0 0",
-        "rzero_a zero_a_src zero_a 50",
-        "vzero_b zero_b_src 0 0",
-        "rzero_b zero_b_src zero_b 50",
-        "vforce_a force_a_src 0 {vdd}",
-        "rforce_a force_a_src force_a 50",
         *_pwl("force_b", "force_b", _steps(forced_b, WRITE_NS, EDGE_NS), 50),
         *_pwl("force_val", "force_val", _steps(value, WRITE_NS, EDGE_NS), 50),
-        "",
-        "* CONVERTER",
-        "xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b",
-        "+ force_val da dbq adc_core",
-        "",
-        "* KLU is faster here, and the residues agree with SPARSE 1.3 within 1 uV.",
-        ".options klu reltol=1e-4 vntol=1e-7 abstol=1e-13",
-        ".save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b)",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"tran 10n {stop_ns:.0f}n",
-        "let residue_a = v(xcore.outp_a) - v(xcore.outn_a)",
-        "let residue_b = v(xcore.outp_b) - v(xcore.outn_b)",
-        "wrdata residues.txt residue_a residue_b",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
 def read_transfer(folder, points):
@@ -438,227 +410,17 @@ def transfer_stages(folder, points):
     return params_a, params_b, settling, figures
 
 
-# COMPARATOR THRESHOLD
-
-def comparator_deck(header, cells):
-    """The comparator offset testbench, its cell includes replaced by the corner's."""
-    with open(os.path.join(ROOT, "benches", "comp_offset.sp")) as handle:
-        lines = handle.read().splitlines()
-    kept = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*cells/", line, re.I)]
-    return "\n".join([lines[0], f".include {header}", f".include {cells}"] + kept) + "\n"
-
-
-# NOISE
-
-def probe_cells(cells):
-    """mdac and comparator with the inner nets that the noise decks tie or observe as ports."""
-    library = netlist.read(cells)
-    stage = netlist.flatten(library, "mdac")
-    nets = [netlist.resolve(stage, [name]) for name in ("topp", "topn", "fp", "fn", "cmfb")]
-    nets.append(netlist.resolve(stage, ["vbias", "xota_vbias"]))
-    comparator = netlist.flatten(library, "comparator")
-    held = netlist.expose(comparator, ["gate_p", "gate_n", "out_p", "out_n"], "comparator_held")
-    return netlist.expose(stage, nets, "mdac_probe").text() + held.text()
-
-
-def _tie(name, node, value):
-    """Hold a node at value in DC only: 1e12 H in series, damped by a noiseless 1e12 Ohm."""
-    return [f"btie_{name} tie_{name} 0 v = {value}",
-            f"ltie_{name} tie_{name} {node} 1e12",
-            f"rtie_{name} tie_{name} {node} 1e12 noisy=0"]
-
-
-def _stage(name, inp, aux, controls):
-    s = name
-    return [f"x{s} vdd 0 {inp[0]} {inp[1]} {aux[0]} {aux[1]} outp_{s} outn_{s} sp_{s} sn_{s}",
-            f"+ vrefp vrefn vcm vtop iota_{s} {controls}",
-            f"+ topp_{s} topn_{s} fp_{s} fn_{s} cmfb_{s} vbias_{s} mdac_probe",
-            f"xcomp_{s} vdd 0 sp_{s} sn_{s} vcm icmp_{s} high d_{s} db_{s}",
-            f"+ gate_p_{s} gate_n_{s} out_p_{s} out_n_{s} comparator_held",
-            *_tie(f"gate_p_{s}", f"gate_p_{s}", f"v(out_n_{s})"),
-            *_tie(f"gate_n_{s}", f"gate_n_{s}", f"v(out_p_{s})")]
-
-
-def _charge(name):
-    """Sampled differential charge of a stage over C_S + C_F, as a voltage on charge_NAME."""
-    share_s, share_f = UNITS_S / (UNITS_S + UNITS_F), UNITS_F / (UNITS_S + UNITS_F)
-    s = name
-    return [f"eq1_{s} q1_{s} 0 topp_{s} sp_{s} {share_s:.6f}",
-            f"eq2_{s} q2_{s} q1_{s} topp_{s} fp_{s} {share_f:.6f}",
-            f"eq3_{s} q3_{s} q2_{s} topn_{s} sn_{s} {-share_s:.6f}",
-            f"eq4_{s} charge_{s} q3_{s} topn_{s} fn_{s} {-share_f:.6f}"]
-
-
-def noise_deck(header, cells, probes, amplify):
-    """.noise of stage A sampling vin, or amplifying into stage B as it samples.
-
-    Every switch gate sits on a DC level through 50 Ohm. In amplify the top plates and the CMFB
-    node of stage A hold charge only, and are tied in DC to the levels that charge gives them
-    for a mid-scale residue.
-    """
-    # ps psd selin selaux zero dacp dacn
-    sampling_vin = "high high low high low low low"
-    sampling_inp = "high high high low low low low"
-    amplifying = "low low low low low high low"
-    lines = [
-        "noise: stage A " + ("amplifying into stage B" if amplify else "sampling vin"),
-        f".include {header}",
-        f".include {cells}",
-        f".include {probes}",
-        "",
-        *supplies(),
-        "* decoupling as placed in adc_core",
-        *[f"xdec_{net}{k} {net} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50"
-          for net in ("vrefp", "vrefn", "vcm") for k in range(4)],
-        "",
-        "* BIAS",
-        "xbias vdd 0 iota_a iota_b icmp_a icmp_b vtop bias",
-        "xdec_vtop0 vtop 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
-        "xdec_vtop1 vtop 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
-        "",
-        "* INPUT AND CONTROL LEVELS",
-        f"vinp_src vinp_s 0 {VCM} ac 1",
-        "rinp vinp_s vinp 100",
-        f"vinn_src vinn_s 0 {VCM}",
-        "rinn vinn_s vinn 100",
-        "vhigh high_s 0 {vdd}",
-        "rhigh high_s high 50",
-        "vlow low_s 0 0",
-        "rlow low_s low 50",
-        "",
-        "* STAGES",
-        "* Both comparators track their inputs and hold their preamp gates as the auto-zero left",
-        "* them. In amplify the reference switches hold the bottom plates that comparator A taps.",
-        *_stage("a", ("outp_b", "outn_b"), ("vinp", "vinn"),
-                amplifying if amplify else sampling_vin),
-        *_stage("b", ("outp_a", "outn_a"), ("vcm", "vcm"), sampling_inp),
-    ]
-    if amplify:
-        weight = UNITS_F / (UNITS_S + UNITS_F)
-        lines += [
-            "",
-            "* AMPLIFY OPERATING POINT",
-            *_tie("topp", "topp_a", f"v(vtop) - {TOP_DROP} + {weight:.6f}*(v(outp_a) - v(vcm))"),
-            *_tie("topn", "topn_a", f"v(vtop) - {TOP_DROP} + {weight:.6f}*(v(outn_a) - v(vcm))"),
-            *_tie("cmfb", "cmfb_a", "v(vbias_a) + (v(outp_a) + v(outn_a))/2 - v(vcm)"),
-        ]
-    observed = "b" if amplify else "a"
-    lines += [
-        "",
-        "* SAMPLED CHARGE",
-        *_charge(observed),
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let residue = v(outp_a) - v(outn_a)",
-        "echo \"residue_v = $&residue\"",
-        f"noise v(charge_{observed}) vinp_src {NOISE_SWEEP}",
-        "echo \"charge_noise_v = $&onoise_total\"",
-    ]
-    if amplify:
-        lines += [f"noise v(outp_a, outn_a) vinp_src {NOISE_SWEEP}",
-                  "echo \"output_noise_v = $&onoise_total\""]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 # CHARACTERIZATION
 
-def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE, shared=None):
+def characterize_all(sets, header, netlist_path, jobs=JOBS_PER_TEMPERATURE):
     """Stage A and B of the error model at the corner of header and netlist, one Characterization
     for each (work_dir, temp) of sets, with all their block runs side by side.
 
-    Each block is one ngspice run in its own folder of work_dir. Any failed run, or a figure
-    it did not print, raises SimulationError. The transfer runs take most of the time, so they
-    start first, and at most `jobs` runs a temperature go at once. With a shared folder, a set
-    that another run has already simulated is read from there, or waited for while that run is at
-    it, and the run says where its block runs were made.
+    Each block is one of the plain decks under benches/, run by ngspice in its own folder of
+    work_dir. Any failed run, or a figure it did not print, raises SimulationError. The transfer
+    runs take most of the time, so they start first, and at most `jobs` runs a temperature go at
+    once.
     """
-    if shared is None:
-        return _characterize_now(sets, header, netlist_path, jobs)
-    os.makedirs(shared, exist_ok=True)
-    keys = [_set_key(header, netlist_path, temp) for _, temp in sets]
-    results, locks, mine, theirs = {}, {}, [], []
-    try:
-        for index, key in enumerate(keys):
-            found = _shared_result(shared, key)
-            if found is not None:
-                results[index] = found
-                continue
-            lock = open(os.path.join(shared, key + ".lock"), "w")
-            try:
-                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                lock.close()
-                theirs.append(index)
-                continue
-            locks[index] = lock
-            mine.append(index)
-        if mine:
-            made = _characterize_now([sets[index] for index in mine], header, netlist_path, jobs)
-            for index, result in zip(mine, made):
-                _store(shared, keys[index], result)
-                results[index] = result
-                locks.pop(index).close()
-        # another run holds these, so wait for its lock, and simulate here if it left nothing
-        for index in theirs:
-            with open(os.path.join(shared, keys[index] + ".lock"), "w") as lock:
-                fcntl.flock(lock, fcntl.LOCK_EX)
-                found = _shared_result(shared, keys[index])
-                if found is None:
-                    found = _characterize_now([sets[index]], header, netlist_path, jobs)[0]
-                    _store(shared, keys[index], found)
-                results[index] = found
-    finally:
-        for lock in locks.values():
-            lock.close()
-    for index, (work_dir, _) in enumerate(sets):
-        if results[index].folder != os.path.abspath(work_dir):
-            print(f"Block runs taken from {results[index].folder}, which another run made with "
-                  "the same decks.")
-    return [results[index] for index in range(len(sets))]
-
-
-def shared_folder(run_folder):
-    """Folder that the runs of one signoff run share: three levels above a run's own folder
-    (build/signoff/NAME for spec/BENCH/RUN), which signoff empties when it starts, so the code
-    that made a stored set is the code that reads it."""
-    return os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
-        os.path.abspath(run_folder)))), "blocks_shared")
-
-
-def _set_key(header, netlist_path, temp):
-    """What the block runs of one temperature depend on, comments and folders left out."""
-    digest = hashlib.sha256()
-    with open(netlist_path) as handle:
-        netlist_text = handle.read()
-    for text in (header_text(header, temp), netlist_text):
-        digest.update("\n".join(line for line in text.splitlines()
-                                if not line.lstrip().startswith("*")).encode())
-    digest.update(core_text().encode())
-    return digest.hexdigest()[:24]
-
-
-def _shared_result(shared, key):
-    path = os.path.join(shared, key + ".json")
-    if not os.path.exists(path):
-        return None
-    with open(path) as handle:
-        data = json.load(handle)
-    return Characterization(stage_a=Stage(**data["stage_a"]), stage_b=Stage(**data["stage_b"]),
-                            figures=data["figures"], cpu_seconds=data["cpu_seconds"],
-                            sources=data["sources"], folder=data["folder"])
-
-
-def _store(shared, key, result):
-    path = os.path.join(shared, key + ".json")
-    with open(path + ".part", "w") as handle:
-        json.dump(dataclasses.asdict(result), handle)
-    os.replace(path + ".part", path)
-
-
-def _characterize_now(sets, header, netlist_path, jobs):
     netlist_path = os.path.abspath(netlist_path)
     points = transfer_points()
     prepared = []
@@ -666,20 +428,10 @@ def _characterize_now(sets, header, netlist_path, jobs):
         work_dir = os.path.abspath(work_dir)
         os.makedirs(work_dir, exist_ok=True)
         header_copy = header_at(header, temp, work_dir)
-        core = os.path.join(work_dir, "adc_core.spice")
-        with open(core, "w") as handle:
-            handle.write(core_text())
-        probes = os.path.join(work_dir, "probe_cells.spice")
-        with open(probes, "w") as handle:
-            handle.write(probe_cells(netlist_path))
-        prepared.append((work_dir, temp, {
-            "transfer": transfer_deck(header_copy, netlist_path, core, points),
-            "noise_amplify": noise_deck(header_copy, netlist_path, probes, amplify=True),
-            "noise_sample": noise_deck(header_copy, netlist_path, probes, amplify=False),
-            "comparator": comparator_deck(header_copy, netlist_path),
-        }))
+        prepared.append((work_dir, temp, {name: bench_deck(bench, header_copy, netlist_path)
+                                          for name, bench in BLOCK_DECKS.items()}))
     jobs_by_key = {}
-    for name in ("transfer", "noise_amplify", "noise_sample", "comparator"):
+    for name in BLOCK_DECKS:
         for index, (work_dir, _, runs) in enumerate(prepared):
             jobs_by_key[(index, name)] = (os.path.join(work_dir, name), runs[name])
     logs, seconds = run_all(jobs_by_key, jobs * len(prepared))
@@ -725,5 +477,8 @@ def _analyse(work_dir, temp, points, netlist_path, logs, seconds):
         stages.append(Stage(gain=gain, dac_step=dac_step, offset=offset, cubic=cubic,
                             settling=settling, noise=stage_noise, threshold=threshold_mv / 1e3,
                             carry=CARRY, coupling=float(coupling), vin_noise=sample_noise))
-    return Characterization(stages[0], stages[1], figures, seconds, cell_sources(netlist_path),
-                            work_dir)
+    return Characterization(stages[0], stages[1], figures, seconds, cell_sources(netlist_path))
+
+
+if __name__ == "__main__":
+    print(transfer_sources(transfer_points()), end="")
