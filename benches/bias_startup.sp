@@ -4,7 +4,7 @@ bias start-up from supply ramps of 1 us and 1 ms
 * FAST RAMP
 * The loads are the ibias diodes of ota and comparator.
 vfast supply_fast 0 pwl(0 0 1u {vdd})
-xfast supply_fast 0 meter_fast ota_b_fast cmp_a_fast cmp_b_fast vtop_fast bias
+xfast supply_fast 0 meter_fast ota_b_fast cmp_a_fast cmp_b_fast vtop_fast 0 bias
 vmeter_fast load_fast meter_fast 0
 xload_ota_a_fast load_fast load_fast supply_fast supply_fast sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xload_ota_b_fast ota_b_fast ota_b_fast supply_fast supply_fast sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -14,7 +14,7 @@ xdecap_fast vtop_fast 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF held by ad
 
 * SLOW RAMP
 vslow supply_slow 0 pwl(0 0 1m {vdd})
-xslow supply_slow 0 meter_slow ota_b_slow cmp_a_slow cmp_b_slow vtop_slow bias
+xslow supply_slow 0 meter_slow ota_b_slow cmp_a_slow cmp_b_slow vtop_slow 0 bias
 vmeter_slow load_slow meter_slow 0
 xload_ota_a_slow load_slow load_slow supply_slow supply_slow sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xload_ota_b_slow ota_b_slow ota_b_slow supply_slow supply_slow sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58

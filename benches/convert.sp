@@ -38,8 +38,12 @@ vinn_src vinn_s 0 pwl
 + 20775n 0.37875 22755n 0.37875 22775n 0.30500
 rinn vinn_s vinn 100
 
+* POWER-DOWN
+vpd_src pd_s 0 0
+rpd pd_s pd 50
+
 * CONVERTER
-xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b force_val da dbq adc_core
+xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b force_val da dbq pd adc_core
 
 * LOGIC
 * The logic runs in Icarus. Reset is held across the first p1 edge and released in p2. The

@@ -3,13 +3,13 @@
 .include bias.spice
 .include ctrl.spice
 
-.subckt adc_core vdd vss vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b force_val da dbq
+.subckt adc_core vdd vss vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b force_val da dbq pd
 
 * BIAS AND CONTROL
-xbias vdd vss iota_a iota_b icmp_a icmp_b vtop bias
+xbias vdd vss iota_a iota_b icmp_a icmp_b vtop pd bias
 xctrl vdd vss p1 p2 da db sel_in zero_a zero_b force_a force_b force_val dbq
 + ps_a psd_a selin_a selaux_a zero_sw_a dacp_a dacn_a
-+ ps_b psd_b selin_b zero_sw_b dacp_b dacn_b ctrl
++ ps_b psd_b selin_b zero_sw_b dacp_b dacn_b pd ctrl
 
 * STAGE A
 * Samples vin on its aux input at k = 0 and stage B's output after that.

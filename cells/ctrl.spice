@@ -1,12 +1,21 @@
-.subckt ctrl vdd vss p1 p2 da db sel_in zero_a zero_b force_a force_b force_val dbq ps_a psd_a selin_a selaux_a zero_sw_a dacp_a dacn_a ps_b psd_b selin_b zero_sw_b dacp_b dacn_b
+.subckt ctrl vdd vss p1 p2 da db sel_in zero_a zero_b force_a force_b force_val dbq ps_a psd_a selin_a selaux_a zero_sw_a dacp_a dacn_a ps_b psd_b selin_b zero_sw_b dacp_b dacn_b pd
+
+* PHASE GATES
+* In power-down p1b and p2b stay high, so both phases rest low and every latch is opaque.
+xpd_inv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_inv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1_nand_n p1b p1 p1_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ with xp1_en_n, phase delays within 10 ps of the w=2 inverter
+xp1_en_n p1_stack pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ static, next to vss
+xp1_nand_p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ fans out to about 80 fF of gates
+xp1_en_p p1b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold, minimum
+xp2_nand_n p2b p2 p2_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2_en_n p2_stack pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp2_nand_p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp2_en_p p2b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PHASE BUFFERS
-xp1_inv_n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fans out to about 80 fF of gates
-xp1_inv_p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xps_a_buf_n ps_a p1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 100 fF and a comparator clock in 0.3 ns
 xps_a_buf_p ps_a p1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2_inv_n p2b p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_inv_p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xps_b_buf_n ps_b p2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xps_b_buf_p ps_b p2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -26,7 +35,7 @@ xpsd_b_buf_p psd_b psd_bar_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 
 
 * LATCHES TRANSPARENT IN P2
 xsel_wr_nd sel_wr_ns sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stacked pair beats the keeper at ss
-xsel_wr_nc held_sel_b p2 sel_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel_wr_nc held_sel_b ps_b sel_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsel_wr_pd sel_wr_ps sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsel_wr_pc held_sel_b p2b sel_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsel_out_n held_sel held_sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ near minimum, two gate loads
@@ -34,7 +43,7 @@ xsel_out_p held_sel held_sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xsel_keep_n held_sel_b held_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak so that writes win
 xsel_keep_p held_sel_b held_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzero_a_wr_nd zero_a_wr_ns zero_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzero_a_wr_nc held_zero_a_b p2 zero_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzero_a_wr_nc held_zero_a_b ps_b zero_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzero_a_wr_pd zero_a_wr_ps zero_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xzero_a_wr_pc held_zero_a_b p2b zero_a_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xzero_a_out_n held_zero_a held_zero_a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,7 +51,7 @@ xzero_a_out_p held_zero_a held_zero_a_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l
 xzero_a_keep_n held_zero_a_b held_zero_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzero_a_keep_p held_zero_a_b held_zero_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xforce_b_wr_nd force_b_wr_ns force_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xforce_b_wr_nc held_force_b_b p2 force_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xforce_b_wr_nc held_force_b_b ps_b force_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xforce_b_wr_pd force_b_wr_ps force_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xforce_b_wr_pc held_force_b_b p2b force_b_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xforce_b_out_n held_force_b held_force_b_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,7 +59,7 @@ xforce_b_out_p held_force_b held_force_b_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.8
 xforce_b_keep_n held_force_b_b held_force_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xforce_b_keep_p held_force_b_b held_force_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvalue_b_wr_nd value_b_wr_ns force_val vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvalue_b_wr_nc held_value_b_b p2 value_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvalue_b_wr_nc held_value_b_b ps_b value_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvalue_b_wr_pd value_b_wr_ps force_val vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xvalue_b_wr_pc held_value_b_b p2b value_b_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xvalue_b_out_n held_value_b held_value_b_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,7 +69,7 @@ xvalue_b_keep_p held_value_b_b held_value_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.
 
 * LATCHES TRANSPARENT IN P1
 xzero_b_wr_nd zero_b_wr_ns zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzero_b_wr_nc held_zero_b_b p1 zero_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzero_b_wr_nc held_zero_b_b ps_a zero_b_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzero_b_wr_pd zero_b_wr_ps zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xzero_b_wr_pc held_zero_b_b p1b zero_b_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xzero_b_out_n held_zero_b held_zero_b_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,7 +77,7 @@ xzero_b_out_p held_zero_b held_zero_b_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l
 xzero_b_keep_n held_zero_b_b held_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzero_b_keep_p held_zero_b_b held_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xforce_a_wr_nd force_a_wr_ns force_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xforce_a_wr_nc held_force_a_b p1 force_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xforce_a_wr_nc held_force_a_b ps_a force_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xforce_a_wr_pd force_a_wr_ps force_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xforce_a_wr_pc held_force_a_b p1b force_a_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xforce_a_out_n held_force_a held_force_a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,7 +85,7 @@ xforce_a_out_p held_force_a held_force_a_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.8
 xforce_a_keep_n held_force_a_b held_force_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xforce_a_keep_p held_force_a_b held_force_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvalue_a_wr_nd value_a_wr_ns force_val vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvalue_a_wr_nc held_value_a_b p1 value_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvalue_a_wr_nc held_value_a_b ps_a value_a_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvalue_a_wr_pd value_a_wr_ps force_val vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xvalue_a_wr_pc held_value_a_b p1b value_a_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xvalue_a_out_n held_value_a held_value_a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,13 +97,13 @@ xvalue_a_keep_p held_value_a_b held_value_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.
 xmaster_wr_nd master_wr_ns db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmaster_wr_nc master_b p2b master_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmaster_wr_pd master_wr_ps db vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmaster_wr_pc master_b p2 master_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmaster_wr_pc master_b ps_b master_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmaster_out_n master master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmaster_out_p master master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmaster_keep_n master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmaster_keep_p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xslave_wr_nd slave_wr_ns master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xslave_wr_nc slave_b p2 slave_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslave_wr_nc slave_b ps_b slave_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xslave_wr_pd slave_wr_ps master vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xslave_wr_pc slave_b p2b slave_wr_ps vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xslave_out_n dbq slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
