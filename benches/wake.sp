@@ -55,8 +55,16 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b
 set num_threads=1
 tran 10n 26.8u
 
+* PROBES
+let bias = @m.xcore.xbias.xn_unit.msky130_fd_pr__nfet_01v8[id]
+let cm_a = (v(xcore.outp_a) + v(xcore.outn_a))/2
+let cm_b = (v(xcore.outp_b) + v(xcore.outn_b))/2
+let pd_fall = 14.8u
+let run_end = 26.8u
+
 * POWER-DOWN CURRENT
-meas tran supply_pd avg i(vdd) from=9.8u to=14.8u
+let from_time = pd_fall - 5u
+meas tran supply_pd avg i(vdd) from=$&from_time to=$&pd_fall
 meas tran supply_run avg i(vdd) from=2.255u to=4.255u
 let pd_current_ua = -1e6*supply_pd
 let run_current_ua = -1e6*supply_run
@@ -64,12 +72,9 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "run_current_ua = $&run_current_ua"
 
 * STEADY VALUES
-* Taken in frame 1, the last whole frame before power-down, one for each period of the frame. The
-* output common mode of a stage is read at the end of its amplify phase: stage A at the end of p2,
-* stage B at the end of p1.
-let bias = @m.xcore.xbias.xn_unit.msky130_fd_pr__nfet_01v8[id]
-let cm_a = (v(xcore.outp_a) + v(xcore.outn_a))/2
-let cm_b = (v(xcore.outp_b) + v(xcore.outn_b))/2
+* Taken in frame 1 (periods 9 to 16), the last whole frame before power-down, one for each period
+* of the frame. A stage's output common mode is read at the end of its amplify phase: stage A at the
+* end of p2, stage B at the end of p1.
 meas tran bias_steady avg bias from=2.255u to=4.255u
 let steady_a = vector(8)
 let steady_b = vector(8)
@@ -86,7 +91,6 @@ end
 
 * BIAS CURRENT AFTER PD FALLS
 * The sample after the last one outside 2 % is taken, so the figure errs late by one step at most.
-let pd_fall = 14.8u
 let index = vector(length(time))
 let outside = (abs(bias - bias_steady) gt 0.02*abs(bias_steady)) * (time gt pd_fall)
 let last_out = vecmax(index*outside)
@@ -96,12 +100,12 @@ if last_out > 0
 end
 
 * COMMON MODES AFTER PD FALLS
-* A period is out while either stage is more than 5 mV off the steady value of its slot. The figure
-* is the end of amplify of the first period after the last one out, so it errs late by a period at
-* most.
+* A period is out while either stage is more than 5 mV from the steady value of its slot. The
+* figure is the next reading of the stage that was out last, so it errs late by a period at most.
 let cm_settled = pd_fall
-let period = 59
-while period < 107
+let period = floor((pd_fall - 119n)/250n) + 1
+let last_period = floor((run_end - 244n)/250n)
+while period <= last_period
   let slot = period - 1 - 8*floor((period - 1)/8)
   let at_a = 244n + period*250n
   let at_b = 119n + period*250n
@@ -117,7 +121,7 @@ while period < 107
 end
 
 * REPORT
-* A wake-up still out in the last frame of the run is not measured, and the run prints no figure.
+* A wake-up still settling in the last frame of the run is not measured, and no figure is printed.
 let wake = cm_settled
 if bias_settled > wake
   let wake = bias_settled
@@ -129,7 +133,7 @@ let bias_ua = 1e6*bias_steady
 echo "bias_ua = $&bias_ua"
 echo "wake_bias_us = $&wake_bias_us"
 echo "wake_cm_us = $&wake_cm_us"
-if wake < 24.8u
+if wake < run_end - 2u
   echo "wake_us = $&wake_us"
 else
   echo "wake: still settling 2 us before the end of the run"
