@@ -4,7 +4,7 @@
 * In power-down p1b and p2b stay high, so both phases rest low and every latch is opaque.
 xpd_inv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd_inv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1_nand_n p1b p1 p1_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ with xp1_en_n, phase delays within 10 ps of the w=2 inverter
+xp1_nand_n p1b p1 p1_stack vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ with xp1_en_n, as fast as a w=2 inverter
 xp1_en_n p1_stack pd_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ static, next to vss
 xp1_nand_p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ fans out to about 80 fF of gates
 xp1_en_p p1b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold, minimum
@@ -34,6 +34,8 @@ xpsd_b_buf_n psd_b psd_bar_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 
 xpsd_b_buf_p psd_b psd_bar_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LATCHES TRANSPARENT IN P2
+* Every latch and the db flip-flop are clocked from the gated phases, not the pins, so they
+* stay opaque in power-down.
 xsel_wr_nd sel_wr_ns sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stacked pair beats the keeper at ss
 xsel_wr_nc held_sel_b ps_b sel_wr_ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsel_wr_pd sel_wr_ps sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
