@@ -28,7 +28,7 @@ xdec_vcm2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdec_vcm3 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * BIAS
-xbias vdd 0 iota_a iota_b icmp_a icmp_b vtop bias
+xbias vdd 0 iota_a iota_b icmp_a icmp_b vtop low bias
 xdec_vtop0 vtop 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdec_vtop1 vtop 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -28,6 +28,8 @@ vzero_b zero_b_src 0 0
 rzero_b zero_b_src zero_b 50
 vforce_a force_a_src 0 {vdd}
 rforce_a force_a_src force_a 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 
 * INPUT AND FORCED DECISIONS
 * Two warm-up periods, then six inputs of each decision sign, one a period. Stage A always takes
@@ -66,7 +68,7 @@ rforce_val force_val_src force_val 50
 
 * CONVERTER
 xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b
-+ force_val da dbq adc_core
++ force_val da dbq pd adc_core
 
 * KLU is faster here, and the residues agree with SPARSE 1.3 within 1 uV.
 .options klu reltol=1e-4 vntol=1e-7 abstol=1e-13
