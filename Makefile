@@ -6,7 +6,7 @@ JOBS ?= $(shell echo $$((2 * $$(nproc))))
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 
-.PHONY: all rtl layout extracted plots test check signoff convert trim flow threshold-shift offset-readback crossings clean
+.PHONY: all rtl layout extracted plots test check signoff convert trim flow threshold-shift offset-readback wake-code crossings clean
 
 all: rtl extracted
 
@@ -75,6 +75,11 @@ threshold-shift: rtl extracted
 # design review: known offsets of +30 mV and -30 mV read back by the comparator offset search
 offset-readback:
 	tests/offset_readback.sh
+
+# the first code after 11 us of power-down against the code before it, logic under d_cosim, at tt
+wake-code: rtl extracted
+	signoff sim signoff/gilt_radix.toml wake_code --corner tt --samples 0
+	@cat build/signoff/gilt_radix.sim.wake_code/spec/wake_code/tt/command.log
 
 # design review: each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high

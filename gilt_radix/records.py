@@ -16,11 +16,12 @@ CODE_BITS = [f"code{9 - j}" for j in range(10)]
 _VAR = re.compile(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end")
 
 
-def read_vcd_records(text, with_code=False):
+def read_vcd_records(text, with_code=False, with_time=False):
     """Frames of a VCD dump of the logic's record pins.
 
     Each rising edge of valid yields (kind, [d1..d16]) with the values that stand at that instant,
-    and (kind, [d1..d16], code) with the product code pins as well when with_code is set.
+    and (kind, [d1..d16], code) with the product code pins as well when with_code is set. With
+    with_time the edge's time in ps comes last.
     A missing signal, an unknown value in a record or a line that does not parse raises ValueError.
     """
     if "$enddefinitions" not in text:
@@ -42,17 +43,18 @@ def read_vcd_records(text, with_code=False):
         nonlocal pending
         if pending is None:
             return
-        pending = None
+        edge_ps, pending = pending, None
         kind_bits = [state[n] for n in KIND_BITS]
         bits = [state[n] for n in DECISION_BITS]
         code_bits = [state[n] for n in CODE_BITS] if with_code else []
         if any(b not in "01" for b in kind_bits + bits + code_bits):
             raise ValueError(f"record at {time_ps} ps holds an unknown value")
-        kind = int("".join(kind_bits), 2)
+        record = (int("".join(kind_bits), 2), [int(b) for b in bits])
         if with_code:
-            records.append((kind, [int(b) for b in bits], int("".join(code_bits), 2)))
-        else:
-            records.append((kind, [int(b) for b in bits]))
+            record += (int("".join(code_bits), 2),)
+        if with_time:
+            record += (edge_ps,)
+        records.append(record)
 
     time_ps = 0
     tokens = body.split()

@@ -50,6 +50,15 @@ def test_codes_read_back_with_their_records():
     assert [(kind, bits) for kind, bits, _ in read] == frames
 
 
+def test_each_record_carries_the_time_of_its_valid_edge():
+    frames = sample_frames()
+    read = records.read_vcd_records(make_vcd(frames, period_ps=3_000_000), with_time=True)
+    assert [time for _, _, time in read] == [3_000_000 * (n + 1) for n in range(len(frames))]
+    both = records.read_vcd_records(make_vcd(frames, codes=[7] * len(frames)), with_code=True,
+                                    with_time=True)
+    assert both[2] == (frames[2][0], frames[2][1], 7, 6_000_000)
+
+
 def test_missing_code_pin_fails():
     text = make_vcd(sample_frames()).replace(" code3 ", " other ")
     assert len(records.read_vcd_records(text)) == len(sample_frames())
