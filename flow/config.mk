@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # The generic ABC pass of Yosys's synth spends over 15 CPU-minutes in '&fraig -x' on the
 # multipliers, so it is left out and the mapping pass with the Liberty does all the work.
-export SYNTH_ARGS = -noabc
+#export SYNTH_ARGS = -noabc
 
 # The flow guesses the ABC target from the SDC in picoseconds, but our SDC is in nanoseconds.
 export ABC_CLOCK_PERIOD_IN_PS = 250000

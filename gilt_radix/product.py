@@ -10,7 +10,8 @@ WORD_BITS = 2 * INVERSE_BITS + OFFSET_BITS
 
 # DATAPATH
 ONE_BITS = 24               # fraction of the measurement's weights and estimates
-SCALE_BITS = 16             # fraction of the code weights, in LSB
+SCALE_BITS = 16             # fraction of the chain's code weights, in LSB
+WEIGHT_BITS = 10            # fraction of the weights held in the logic's registers, in LSB
 SCALE_NUMERATOR_BITS = 53   # 2^53 / (15 S) is 512 (16/15) / S with 24 + 16 fraction bits
 ESTIMATE_NUMERATOR_BITS = 48
 PASSES = 12
@@ -102,7 +103,7 @@ NOMINAL_WORD = pack(36409, 36409, 0)
 
 # CHAIN AND DIVIDER
 # Every weight is truncated from the one before, v(k+1) = floor(v(k) q / 2^bits), with q of stage
-# A after an odd decision and of stage B after an even one, as both RTL engines do.
+# A after an odd decision and of stage B after an even one, as the RTL's shift-and-add chain does.
 def _chain(start, inverse_a, inverse_b, first, coefficients, bits):
     total = 0
     weight = start
@@ -114,6 +115,11 @@ def _chain(start, inverse_a, inverse_b, first, coefficients, bits):
 
 def _divide(numerator_bits, divisor):
     return (1 << numerator_bits) // divisor
+
+
+def _round_weight(weight):
+    shift = SCALE_BITS - WEIGHT_BITS
+    return (weight + (1 << (shift - 1))) >> shift
 
 
 def scale(word):
@@ -130,30 +136,37 @@ def _scale(inverse_a, inverse_b):
 
 
 # PRODUCT CODE
+# The chain runs with 2^-16 LSB, and each weight is rounded to 2^-10 LSB as the logic stores it.
 def _code_units(bits, word):
     signs = _signs(bits)
-    inverse_a, inverse_b, offset_steps = unpack(word)
-    total = _chain(_scale(inverse_a, inverse_b), inverse_a, inverse_b, 1, signs, INVERSE_BITS)
-    return ((CODES // 2) << SCALE_BITS) + total - (offset_steps << (SCALE_BITS - 2))
+    weights = code_weights(word)
+    _, _, offset_steps = unpack(word)
+    total = sum(sign * weight for sign, weight in zip(signs, weights))
+    return ((CODES // 2) << WEIGHT_BITS) + total - (offset_steps << (WEIGHT_BITS - 2))
 
 
 def code_value(bits, word):
     """Fixed-point code value before floor and clipping, in LSB."""
-    return _code_units(bits, word) / (1 << SCALE_BITS)
+    return _code_units(bits, word) / (1 << WEIGHT_BITS)
 
 
 def code(bits, word):
     """The 10-bit product code of a record (d1 first, 1 for +1) under a weight word."""
-    return min(max(_code_units(bits, word) >> SCALE_BITS, 0), CODES - 1)
+    return min(max(_code_units(bits, word) >> WEIGHT_BITS, 0), CODES - 1)
 
 
-def code_weights(word):
-    """Weight of each decision in code units, as the running sum of the logic adds them."""
+def chain_weights(word):
+    """Weight of each decision in 2^-16 LSB, each truncated from the one before."""
     inverse_a, inverse_b, _ = unpack(word)
     weights = [_scale(inverse_a, inverse_b)]
     for k in range(1, DECISIONS):
         weights.append((weights[-1] * (inverse_a if k % 2 else inverse_b)) >> INVERSE_BITS)
     return weights
+
+
+def code_weights(word):
+    """Weight of each decision in 2^-10 LSB, as the logic's weight registers hold them."""
+    return [_round_weight(weight) for weight in chain_weights(word)]
 
 
 def codes(records, word):
@@ -165,9 +178,9 @@ def codes(records, word):
         raise ValueError("a decision is 0 or 1")
     _, _, offset_steps = unpack(word)
     signs = 2 * bits.astype(np.int64) - 1
-    units = ((CODES // 2) << SCALE_BITS) + signs @ np.array(code_weights(word), dtype=np.int64) \
-        - (offset_steps << (SCALE_BITS - 2))
-    return np.clip(units >> SCALE_BITS, 0, CODES - 1)
+    units = ((CODES // 2) << WEIGHT_BITS) + signs @ np.array(code_weights(word), dtype=np.int64) \
+        - (offset_steps << (WEIGHT_BITS - 2))
+    return np.clip(units >> WEIGHT_BITS, 0, CODES - 1)
 
 
 # RADIX MEASUREMENT

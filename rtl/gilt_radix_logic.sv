@@ -1,9 +1,12 @@
-// Logic of the algorithmic converter: sequencer, radix measurement, weight word and product code.
+// Logic of the algorithmic converter: sequencer, radix measurement, weight registers and product code.
 `timescale 1ns / 1ns
 
-module gilt_radix_logic (
+module gilt_radix_logic #(
+    parameter logic [43:0] RESET_WORD = 44'h8e3_98e3_9000   // word in use after reset
+) (
     input  logic        p1,
     input  logic        rst_n,
+    input  logic        pd,                // power-down
     input  logic        cal_start,
     input  logic        da,
     input  logic        dbq,
@@ -32,6 +35,7 @@ module gilt_radix_logic (
   logic [2:0]  slot;
   logic [2:0]  kind;
   logic        cal_rise;
+  logic        hold;
 
   logic [15:0] cal_a_plus;
   logic [15:0] cal_a_minus;
@@ -43,60 +47,68 @@ module gilt_radix_logic (
 
   logic        prepared;
   logic [43:0] prepared_word;
-  logic [25:0] prepared_scale;
+  logic        weight_write;
+  logic [3:0]  weight_index;
+  logic [19:0] weight_value;
   logic        taken;
 
+  logic [3:0]  record_clocks;
+  logic        weight_clock;
+
   sequencer sequencer (
-      .p1, .rst_n, .cal_start, .da, .dbq,
+      .p1, .rst_n, .pd, .cal_start, .da, .dbq,
       .sel_in, .zero_a, .zero_b, .force_a, .force_b, .force_val,
       .decisions(record), .frame_kind(record_kind), .valid,
-      .slot, .kind, .cal_rise
+      .slot, .kind, .cal_rise, .hold
   );
 
-  word_engine word_engine (
-      .p1, .rst_n,
+  word_engine #(.RESET_WORD(RESET_WORD)) word_engine (
+      .p1, .rst_n, .hold,
       .selected(use_trim ? trim : weight),
       .cal_a_plus, .cal_a_minus, .cal_b_plus, .cal_b_minus,
       .measure_start, .measure_abort(cal_rise), .taken,
-      .prepared, .prepared_word, .prepared_scale,
+      .prepared, .word(prepared_word), .weight_write, .weight_index, .weight_value,
       .measured, .measured_word
   );
 
-  product_code product_code (
+  product_code #(.RESET_WORD(RESET_WORD)) product_code (
       .p1, .rst_n, .slot, .kind, .da, .dbq,
-      .prepared, .prepared_word, .prepared_scale,
+      .weight_write, .weight_index, .weight_value,
+      .prepared, .prepared_offset(prepared_word[11:0]),
       .taken, .code
   );
 
-  // CALIBRATION RECORDS AND MEASURED WORD
+  // CALIBRATION RECORDS
+  for (genvar i = 0; i < 4; i++) begin : records
+    localparam logic [2:0] KIND = i + 1;
+    logic write;
+
+    assign write = valid && record_kind == KIND;
+    clock_gate record_gate (.clock(p1), .enable(write), .gated(record_clocks[i]));
+  end
+
+  always_ff @(posedge record_clocks[0]) cal_a_plus <= record;
+  always_ff @(posedge record_clocks[1]) cal_a_minus <= record;
+  always_ff @(posedge record_clocks[2]) cal_b_plus <= record;
+  always_ff @(posedge record_clocks[3]) cal_b_minus <= record;
+
+  // MEASURED WORD
   // A request clears cal_done at once and drops a measurement in progress, whose records are old.
+  clock_gate weight_gate (.clock(p1), .enable(measured && !cal_rise), .gated(weight_clock));
+
+  always_ff @(posedge weight_clock or negedge rst_n) begin
+    if (!rst_n) weight <= NOMINAL_WORD;
+    else weight <= measured_word;
+  end
+
   always_ff @(posedge p1 or negedge rst_n) begin
     if (!rst_n) begin
-      cal_a_plus    <= '0;
-      cal_a_minus   <= '0;
-      cal_b_plus    <= '0;
-      cal_b_minus   <= '0;
       measure_start <= 1'b0;
-      weight        <= NOMINAL_WORD;
       cal_done      <= 1'b0;
     end else begin
       measure_start <= valid && record_kind == CAL_BN;
-      if (valid) begin
-        case (record_kind)
-          CAL_AP: cal_a_plus  <= record;
-          CAL_AN: cal_a_minus <= record;
-          CAL_BP: cal_b_plus  <= record;
-          CAL_BN: cal_b_minus <= record;
-          default: ;
-        endcase
-      end
-
-      if (cal_rise) begin
-        cal_done <= 1'b0;
-      end else if (measured) begin
-        weight   <= measured_word;
-        cal_done <= 1'b1;
-      end
+      if (cal_rise) cal_done <= 1'b0;
+      else if (measured) cal_done <= 1'b1;
     end
   end
 

@@ -4,6 +4,7 @@
 module sequencer (
     input  logic        p1,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        cal_start,
     input  logic        da,            // comparator A, latched at the last p1 falling edge
     input  logic        dbq,           // comparator B, captured in ctrl on p2 rising
@@ -18,7 +19,8 @@ module sequencer (
     output logic        valid,
     output logic [2:0]  slot,          // p1 period of the frame, k = 2 * slot
     output logic [2:0]  kind,          // kind of the frame in progress
-    output logic        cal_rise       // synchronised cal_start has risen
+    output logic        cal_rise,      // synchronised cal_start has risen
+    output logic        hold           // synchronised pd
 );
 
   // FRAME KINDS
@@ -37,6 +39,8 @@ module sequencer (
   logic        cal_meta;               // cal_start comes from outside the p1 domain
   logic        cal_sync;
   logic        cal_last;
+  logic        pd_meta;                // pd comes from outside the p1 domain
+  logic        cut;                    // power-down drops a calibration frame
 
   logic [2:0]  now;
   logic [2:0]  kind_now;
@@ -56,10 +60,13 @@ module sequencer (
 
   // NEXT FRAME
   // The kind of the next frame is settled at slot 7, when its k = 0 controls are written.
+  // In power-down the slots run on, every frame is idle and a frame in progress is dropped.
   always_comb begin
     cal_rise = cal_sync && !cal_last;
     now = slot + 3'd1;
-    kind_now = (now == 3'd0) ? next_kind : kind;
+    kind_now = hold ? IDLE : (now == 3'd0) ? next_kind : kind;
+    cut = hold && (is_cal_a(kind) || is_cal_b(kind) || (now == 3'd0 && next_kind != NORMAL)
+                   || (now == 3'd1 && ended_kind != NORMAL && ended_kind != IDLE));
     case (kind_now)
       CAL_AP:  upcoming = CAL_AN;
       CAL_AN:  upcoming = CAL_BP;
@@ -83,6 +90,8 @@ module sequencer (
       cal_sync    <= 1'b0;
       cal_last    <= 1'b0;
       cal_request <= 1'b0;
+      pd_meta     <= 1'b0;
+      hold        <= 1'b0;
       sel_in      <= 1'b0;
       zero_a      <= 1'b1;
       zero_b      <= 1'b0;
@@ -98,6 +107,8 @@ module sequencer (
       cal_meta <= cal_start;
       cal_sync <= cal_meta;
       cal_last <= cal_sync;
+      pd_meta  <= pd;
+      hold     <= pd_meta;
 
       // controls
       zero_b  <= (now == 3'd0) && is_cal_b(kind_now);
@@ -108,10 +119,11 @@ module sequencer (
       zero_a  <= (now == 3'd7) && (upcoming != NORMAL);
 
       // A request is taken on the rising edge of cal_start, so a long pulse asks once. One that
-      // rises on the edge that schedules a calibration is served by that calibration.
+      // rises on the edge that schedules a calibration is served by that calibration. A
+      // calibration that power-down cuts short asks again, and starts over from A+.
       if (now == 3'd7) next_kind <= upcoming;
       if (now == 3'd7 && upcoming == CAL_AP) cal_request <= 1'b0;
-      else if (cal_rise) cal_request <= 1'b1;
+      else if (cal_rise || cut) cal_request <= 1'b1;
 
       // decisions
       // da carries d(2 slot - 1) and dbq d(2 slot - 2), so a frame completes at slot 1 of the next.
@@ -127,7 +139,7 @@ module sequencer (
           if (is_cal_a(ended_kind)) decisions[15] <= positive(ended_kind);
           if (is_cal_b(ended_kind)) decisions[14] <= positive(ended_kind);
           frame_kind  <= ended_kind;
-          valid       <= (ended_kind != IDLE);
+          valid       <= (ended_kind != IDLE) && !hold;
           current[15] <= da;
         end
         default: begin

@@ -1,9 +1,12 @@
-// Shared chain and divider that prepare the word in use and measure the radices and offset.
+// Shared shift-and-add engine that prepares the weights of each new word and measures the radices and offset.
 `timescale 1ns / 1ns
 
-module word_engine (
+module word_engine #(
+    parameter logic [43:0] RESET_WORD = 44'h8e3_98e3_9000
+) (
     input  logic        p1,
     input  logic        rst_n,
+    input  logic        hold,              // power-down keeps every register
     input  logic [43:0] selected,          // trim or the measured word
     input  logic [15:0] cal_a_plus,
     input  logic [15:0] cal_a_minus,
@@ -13,281 +16,298 @@ module word_engine (
     input  logic        measure_abort,
     input  logic        taken,
     output logic        prepared,
-    output logic [43:0] prepared_word,
-    output logic [25:0] prepared_scale,    // weight of d1, 2^-16 LSB
+    output logic [43:0] word,              // word of the prepared weights
+    output logic        weight_write,
+    output logic [3:0]  weight_index,      // k - 1
+    output logic [19:0] weight_value,      // 2^-10 LSB, rounded
     output logic        measured,
     output logic [43:0] measured_word
 );
 
-  localparam logic [43:0] NOMINAL_WORD    = 44'h8e3_98e3_9000;
-  localparam logic [25:0] NOMINAL_SCALE   = 26'd15908541;
   localparam logic [23:0] INITIAL_INVERSE = 24'd9320676;    // 1/1.8 in Q0.24
   localparam logic [25:0] ONE             = 26'd16777216;   // Q2.24
   localparam logic [3:0]  LAST_PASS       = 4'd11;          // 12 passes
 
+  // floor(2^53 / (15 S)) is floor(floor(2^53 / 15) / S), whose dividend bits are 1 at 4 i + 1.
+  // The division starts from bits 49 to 26 and brings in bits 25 to 0.
+  localparam logic [27:0] SCALE_REMAINDER   = 28'h0888888;
+  localparam logic [27:0] INVERSE_REMAINDER = 28'h1000000;  // 2^48 / r, bits 47 to 24
+
   // OPERATIONS
-  // A measurement step runs operation step + 2, so a division follows its chain.
-  localparam logic [3:0] SUM_PREPARED   = 4'd0;
-  localparam logic [3:0] SCALE_PREPARED = 4'd1;
-  localparam logic [3:0] RADIX_A        = 4'd2;
-  localparam logic [3:0] INVERSE_A      = 4'd3;
-  localparam logic [3:0] RADIX_B        = 4'd4;
-  localparam logic [3:0] INVERSE_B      = 4'd5;
-  localparam logic [3:0] SUM_MEASURED   = 4'd6;
-  localparam logic [3:0] SCALE_MEASURED = 4'd7;
-  localparam logic [3:0] OFFSET         = 4'd8;
+  localparam logic [2:0] SCALE_CHAIN    = 3'd0;
+  localparam logic [2:0] SCALE_DIVIDE   = 3'd1;
+  localparam logic [2:0] WEIGHT_CHAIN   = 3'd2;
+  localparam logic [2:0] RADIX_CHAIN    = 3'd3;
+  localparam logic [2:0] INVERSE_DIVIDE = 3'd4;
+  localparam logic [2:0] OFFSET_CHAIN   = 3'd5;
+  localparam logic [2:0] RESULT         = 3'd6;
 
   // CONTROL
   logic        preparing;
-  logic        prepare_divide;
   logic        measuring;
-  logic [2:0]  step;
+  logic [1:0]  stage;                      // operation within the job
+  logic [1:0]  step;                       // radix A, radix B, scale and offset
   logic [3:0]  pass;
-  logic [2:0]  cycle;
+  logic [3:0]  index;                      // k - 1 in a chain
+  logic [4:0]  cycle;
 
   // DATAPATH
-  logic [25:0]        weight;
+  logic [25:0]        multiplicand;        // chain weight
+  logic [27:0]        accumulator;         // partial product or remainder
+  logic [25:0]        factor;              // inverse radix digits or quotient
   logic signed [29:0] total;
-  logic [32:0]        remainder;
-  logic [27:0]        quotient;
   logic [23:0]        estimate_a;          // inverse radices, Q0.24
   logic [23:0]        estimate_b;
-  logic [25:0]        measured_scale;
 
   logic        restart;
-  logic        active;
-  logic [3:0]  operation;
+  logic        run;
+  logic        engine_clock;
+  logic        estimate_clock;
+  logic        word_clock;
+  logic [2:0]  operation;
+  logic        chain;
   logic        dividing;
+  logic        wide;                       // 24-bit inverse radices
+  logic [1:0]  first;                      // k - 1 of the first term
+  logic        counted;                    // index has reached the first term
+  logic        multiplying;
   logic        last_cycle;
-  logic [1:0]  first;                      // first decision of a chain
-  logic [25:0] start;
-  logic [23:0] inverse_a;
-  logic [23:0] inverse_b;
-  logic [23:0] prepared_inverse_a;
-  logic [23:0] prepared_inverse_b;
+  logic        done;                       // the last cycle of an operation
   logic [15:0] nonzero;
   logic [15:0] negative;
+  logic [23:0] selected_inverse;
+  logic [23:0] inverse;
 
-  logic [3:0]         position;
-  logic [15:0]        nonzero_pair;
-  logic [15:0]        negative_pair;
-  logic [25:0]        chain_weight;
-  logic [23:0]        inverse_first;
-  logic [23:0]        inverse_second;
-  logic [49:0]        product_first;
-  logic [25:0]        weight_first;
-  logic [49:0]        product_second;
-  logic [25:0]        weight_second;
-  logic signed [29:0] term_first;
-  logic signed [29:0] term_second;
-  logic signed [29:0] chain_total;
-
-  logic        scaling;
-  logic [31:0] divisor;
-  logic [32:0] dividend;
-  logic [32:0] partial;
-  logic [3:0]  quotient_bits;
-  logic [27:0] quotient_next;
-  logic        radix_inside;
+  logic [25:0]        weight;
+  logic signed [29:0] term;
+  logic [25:0]        digits;
+  logic [27:0]        partial;
+  logic [27:0]        remainder;
+  logic [28:0]        doubled;
+  logic [29:0]        difference;
+  logic               quotient_bit;
+  logic [25:0]        quotient;
+  logic               radix_inside;
 
   logic signed [29:0] offset_total;
   logic signed [15:0] offset_steps;
   logic               offset_fits;
 
-  function automatic logic [23:0] rounded(input logic [23:0] inverse);
+  function automatic logic [23:0] rounded(input logic [23:0] estimate);
     logic [16:0] sum;
-    sum = inverse[23:8] + inverse[7];
+    sum = estimate[23:8] + estimate[7];
     return sum[16] ? 24'hffff00 : {sum[15:0], 8'd0};
   endfunction
 
-  function automatic logic signed [29:0] term(input logic used, input logic minus,
-                                               input logic [25:0] magnitude);
-    if (!used) return '0;
-    return minus ? -$signed({4'd0, magnitude}) : $signed({4'd0, magnitude});
-  endfunction
+  assign restart = !hold && (selected != word);
+  assign run = !hold && (preparing || measuring);
 
-  // four restoring steps, quotient bits in [3:0] and the remainder above them
-  function automatic logic [36:0] divide_step(input logic [32:0] remainder_in,
-                                              input logic [31:0] divisor_in);
-    logic [32:0] partial;
-    logic [33:0] doubled;
-    logic [33:0] difference;
-    logic [3:0]  bits;
-    partial = remainder_in;
-    for (int i = 3; i >= 0; i--) begin
-      doubled = {partial, 1'b0};
-      difference = doubled - {2'd0, divisor_in};
-      bits[i] = !difference[33];
-      partial = bits[i] ? difference[32:0] : doubled[32:0];
+  // JOB AND OPERATION
+  // A word change goes first. A measurement resumes afterwards from the start of its step,
+  // because the preparation takes over the datapath.
+  always_comb begin
+    if (preparing) begin
+      case (stage)
+        2'd0:    operation = SCALE_CHAIN;
+        2'd1:    operation = SCALE_DIVIDE;
+        default: operation = WEIGHT_CHAIN;
+      endcase
+    end else if (step != 2'd2) begin
+      operation = (stage == 2'd0) ? RADIX_CHAIN : INVERSE_DIVIDE;
+    end else begin
+      case (stage)
+        2'd0:    operation = SCALE_CHAIN;
+        2'd1:    operation = SCALE_DIVIDE;
+        2'd2:    operation = OFFSET_CHAIN;
+        default: operation = RESULT;
+      endcase
     end
-    return {partial, bits};
-  endfunction
+  end
 
-  assign restart = (selected != prepared_word);
-  assign active = preparing || measuring;
-  assign operation = preparing ? {3'd0, prepare_divide} : {1'b0, step} + 4'd2;
-  assign dividing = (operation == SCALE_PREPARED || operation == INVERSE_A
-                     || operation == INVERSE_B || operation == SCALE_MEASURED);
-  assign prepared_inverse_a = {prepared_word[43:28], 8'd0};
-  assign prepared_inverse_b = {prepared_word[27:12], 8'd0};
+  assign chain = (operation == SCALE_CHAIN || operation == WEIGHT_CHAIN
+                  || operation == RADIX_CHAIN || operation == OFFSET_CHAIN);
+  assign dividing = (operation == SCALE_DIVIDE || operation == INVERSE_DIVIDE);
+  assign wide = (operation == RADIX_CHAIN);
 
   // OPERANDS
   always_comb begin
-    first = 2'd1;
-    start = ONE;
-    inverse_a = estimate_a;
-    inverse_b = estimate_b;
+    first = 2'd0;
     nonzero = 16'hffff;
     negative = 16'h0000;
     case (operation)
-      SUM_PREPARED: begin
-        inverse_a = prepared_inverse_a;
-        inverse_b = prepared_inverse_b;
+      RADIX_CHAIN: begin
+        // (D(-1) - D(+1)) / 2 takes -1, 0 or +1 from each decision
+        first = (step == 2'd0) ? 2'd1 : 2'd2;
+        nonzero = (step == 2'd0) ? cal_a_plus ^ cal_a_minus : cal_b_plus ^ cal_b_minus;
+        negative = (step == 2'd0) ? cal_a_plus & ~cal_a_minus : cal_b_plus & ~cal_b_minus;
       end
-      RADIX_A: begin
-        first = 2'd2;
-        nonzero = cal_a_plus ^ cal_a_minus;
-        negative = cal_a_plus & ~cal_a_minus;
-      end
-      RADIX_B: begin
-        first = 2'd3;
-        nonzero = cal_b_plus ^ cal_b_minus;
-        negative = cal_b_plus & ~cal_b_minus;
-      end
-      OFFSET: begin
-        start = measured_scale;
+      OFFSET_CHAIN: begin
         nonzero = ~(cal_a_plus ^ cal_a_minus);
         negative = ~cal_a_plus & ~cal_a_minus;
       end
       default: ;
     endcase
   end
-  assign last_cycle = (cycle == ((dividing || first == 2'd3) ? 3'd6 : 3'd7));
+
+  // stage A after an odd decision, stage B after an even one
+  assign selected_inverse = preparing ? (index[0] ? {word[27:12], 8'd0} : {word[43:28], 8'd0})
+                                      : (index[0] ? estimate_b : estimate_a);
+  assign inverse = wide ? selected_inverse : {8'd0, selected_inverse[23:8]};
 
   // CHAIN
-  // Two decisions a cycle, d(k) in bit 15 and d(k+1) in bit 14 after the shift.
-  assign position = {2'd0, first} - 4'd1 + {cycle, 1'b0};
-  assign nonzero_pair = nonzero << position;
-  assign negative_pair = negative << position;
-  assign chain_weight = (cycle == 3'd0) ? start : weight;
-  assign inverse_first = (first == 2'd2) ? inverse_b : inverse_a;
-  assign inverse_second = (first == 2'd2) ? inverse_a : inverse_b;
-  assign product_first = chain_weight * inverse_first;
-  assign weight_first = product_first[49:24];
-  assign product_second = weight_first * inverse_second;
-  assign weight_second = product_second[49:24];
-  assign term_first = term(nonzero_pair[15], negative_pair[15], chain_weight);
-  assign term_second = term(nonzero_pair[14], negative_pair[14], weight_first);
-  assign chain_total = ((cycle == 3'd0) ? 30'sd0 : total) + term_first + term_second;
+  // A term is added in the first cycle of each index, and its weight times the inverse radix,
+  // two bits a cycle from the least significant, gives the weight of the next index.
+  assign counted = (index >= {2'd0, first});
+  assign multiplying = counted && index != 4'd15;
+  assign last_cycle = chain ? (!multiplying || cycle == (wide ? 5'd11 : 5'd7))
+                     : dividing ? (cycle == ((operation == INVERSE_DIVIDE) ? 5'd23 : 5'd25))
+                     : 1'b1;
+  assign weight = (index == 4'd0 && cycle == 5'd0)
+                  ? ((operation == SCALE_CHAIN || operation == RADIX_CHAIN) ? ONE : factor)
+                  : multiplicand;
+  assign term = (!counted || !nonzero[4'd15 - index]) ? 30'sd0
+                : negative[4'd15 - index] ? -$signed({4'd0, weight}) : $signed({4'd0, weight});
+  assign digits = (cycle == 5'd0) ? {2'd0, inverse} : factor;
+  assign partial = ((cycle == 5'd0) ? 28'd0 : accumulator)
+                   + (digits[0] ? {2'd0, weight} : 28'd0) + (digits[1] ? {1'd0, weight, 1'b0} : 28'd0);
+
+  assign weight_write = run && operation == WEIGHT_CHAIN && cycle == 5'd0;
+  assign weight_index = index;
+  assign weight_value = 20'((weight + 26'd32) >> 6);
 
   // DIVIDER
-  // floor(2^48 / r) for an inverse radix, floor(2^53 / (15 S)) for the scale
-  assign scaling = (operation == SCALE_PREPARED || operation == SCALE_MEASURED);
-  assign divisor = scaling ? ({total[27:0], 4'd0} - {4'd0, total[27:0]}) : {2'd0, total};
-  assign dividend = (cycle != 3'd0) ? remainder : scaling ? 33'd33554432 : 33'd1048576;
-  assign {partial, quotient_bits} = divide_step(dividend, divisor);
-  assign quotient_next = {quotient[23:0], quotient_bits};
+  // one restoring step a cycle, the quotient shifted into factor
+  assign remainder = (cycle != 5'd0) ? accumulator
+                     : (operation == SCALE_DIVIDE) ? SCALE_REMAINDER : INVERSE_REMAINDER;
+  assign doubled = {remainder, operation == SCALE_DIVIDE && cycle[1:0] == 2'd0};
+  assign difference = {1'b0, doubled} - {2'd0, total[27:0]};
+  assign quotient_bit = !difference[29];
+  assign quotient = {factor[24:0], quotient_bit};
   assign radix_inside = (total > 30'sd16777216) && (total < 30'sd33554432);
 
   // offset in quarter LSB, rounded half up
-  assign offset_total = chain_total + 30'sd8192;
+  assign offset_total = total + 30'sd8192;
   assign offset_steps = offset_total[29:14];
   assign offset_fits = (offset_steps >= -16'sd2048) && (offset_steps <= 16'sd2047);
 
-  assign measured = measuring && !preparing && !restart && !measure_abort && !measure_start
-                    && operation == OFFSET && last_cycle && offset_fits;
+  assign done = run && last_cycle && (!chain || index == 4'd15);
+  assign measured = run && !preparing && operation == RESULT && offset_fits
+                    && !measure_abort && !measure_start;
   assign measured_word = {estimate_a[23:8], estimate_b[23:8], offset_steps[11:0]};
 
+  // CLOCKS
+  clock_gate engine_gate (.clock(p1), .enable(run || restart || measure_start || measure_abort),
+                          .gated(engine_clock));
+  clock_gate estimate_gate (.clock(p1), .enable(measure_start || (done && operation == INVERSE_DIVIDE)),
+                            .gated(estimate_clock));
+  clock_gate word_gate (.clock(p1), .enable(restart), .gated(word_clock));
+
+  always_ff @(posedge word_clock or negedge rst_n) begin
+    if (!rst_n) word <= RESET_WORD;
+    else word <= selected;
+  end
+
+  // ESTIMATES
+  always_ff @(posedge estimate_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      estimate_a <= INITIAL_INVERSE;
+      estimate_b <= INITIAL_INVERSE;
+    end else if (measure_start) begin
+      estimate_a <= INITIAL_INVERSE;
+      estimate_b <= INITIAL_INVERSE;
+    end else if (step == 2'd0) begin
+      estimate_a <= quotient[23:0];
+    end else if (pass == LAST_PASS) begin
+      estimate_a <= rounded(estimate_a);
+      estimate_b <= rounded(quotient[23:0]);
+    end else begin
+      estimate_b <= quotient[23:0];
+    end
+  end
+
+  // JOBS
   always_ff @(posedge p1 or negedge rst_n) begin
     if (!rst_n) begin
-      preparing      <= 1'b0;
-      prepare_divide <= 1'b0;
-      prepared       <= 1'b0;
-      prepared_word  <= NOMINAL_WORD;
-      prepared_scale <= NOMINAL_SCALE;
-      measuring      <= 1'b0;
-      step           <= '0;
-      pass           <= '0;
-      cycle          <= '0;
-      weight         <= '0;
-      total          <= '0;
-      remainder      <= '0;
-      quotient       <= '0;
-      estimate_a     <= INITIAL_INVERSE;
-      estimate_b     <= INITIAL_INVERSE;
-      measured_scale <= '0;
+      preparing <= 1'b0;
+      prepared  <= 1'b0;
+      measuring <= 1'b0;
     end else begin
       if (taken) prepared <= 1'b0;
 
-      // A word change aborts the operation in progress and restarts the preparation. A
-      // measurement resumes afterwards from the chain before its division, because the
-      // preparation overwrites the chain total.
       if (restart) begin
-        prepared_word  <= selected;
-        prepared       <= 1'b0;
-        preparing      <= 1'b1;
-        prepare_divide <= 1'b0;
-        cycle          <= '0;
-        step           <= {step[2:1], 1'b0};
-      end else if (active) begin
-        if (dividing) begin
-          remainder <= partial;
-          quotient  <= quotient_next;
-        end else begin
-          weight <= weight_second;
-          total  <= chain_total;
-        end
-        cycle <= last_cycle ? 3'd0 : cycle + 3'd1;
-
-        if (last_cycle) begin
-          case (operation)
-            SUM_PREPARED: prepare_divide <= 1'b1;
-            SCALE_PREPARED: begin
-              prepared_scale <= quotient_next[25:0];
-              prepared       <= 1'b1;
-              preparing      <= 1'b0;
-              prepare_divide <= 1'b0;
-            end
-            INVERSE_A: begin
-              estimate_a <= quotient_next[23:0];
-              step       <= step + 3'd1;
-            end
-            INVERSE_B: begin
-              if (pass == LAST_PASS) begin
-                estimate_a <= rounded(estimate_a);
-                estimate_b <= rounded(quotient_next[23:0]);
-                step       <= 3'd4;
-              end else begin
-                estimate_b <= quotient_next[23:0];
-                pass       <= pass + 4'd1;
-                step       <= 3'd0;
-              end
-            end
-            SCALE_MEASURED: begin
-              measured_scale <= quotient_next[25:0];
-              step           <= step + 3'd1;
-            end
-            OFFSET: measuring <= 1'b0;
-            default: step <= step + 3'd1;
-          endcase
-        end
-
-        // a radix estimate outside (1, 2) ends the measurement without a word
-        if (!preparing && (operation == INVERSE_A || operation == INVERSE_B)
-            && cycle == 3'd0 && !radix_inside)
-          measuring <= 1'b0;
+        preparing <= 1'b1;
+        prepared  <= 1'b0;
+      end else if (done && operation == WEIGHT_CHAIN) begin
+        preparing <= 1'b0;
+        prepared  <= 1'b1;
       end
 
-      if (measure_abort) begin
+      // a radix estimate outside (1, 2) ends the measurement without a word
+      if (measure_abort) measuring <= 1'b0;
+      else if (measure_start) measuring <= 1'b1;
+      else if (run && !preparing && operation == INVERSE_DIVIDE && cycle == 5'd0 && !radix_inside)
         measuring <= 1'b0;
-      end else if (measure_start) begin
-        measuring  <= 1'b1;
-        step       <= '0;
-        pass       <= '0;
-        estimate_a <= INITIAL_INVERSE;
-        estimate_b <= INITIAL_INVERSE;
+      else if (run && !preparing && operation == RESULT) measuring <= 1'b0;
+    end
+  end
+
+  // DATAPATH AND COUNTERS
+  always_ff @(posedge engine_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      stage        <= '0;
+      step         <= '0;
+      pass         <= '0;
+      index        <= '0;
+      cycle        <= '0;
+      multiplicand <= '0;
+      accumulator  <= '0;
+      factor       <= '0;
+      total        <= '0;
+    end else begin
+      if (run) begin
+        if (chain) begin
+          if (cycle == 5'd0) begin
+            total <= ((index == 4'd0) ? 30'sd0 : total) + term;
+            multiplicand <= weight;
+          end
+          accumulator <= partial >> 2;
+          factor      <= digits >> 2;
+          if (last_cycle) begin
+            if (multiplying) multiplicand <= partial[27:2];
+            index <= index + 4'd1;
+          end
+        end else if (dividing) begin
+          accumulator <= quotient_bit ? difference[27:0] : doubled[27:0];
+          factor      <= quotient;
+        end
+        cycle <= last_cycle ? 5'd0 : cycle + 5'd1;
+
+        if (done) begin
+          index <= '0;
+          stage <= stage + 2'd1;
+          if (operation == WEIGHT_CHAIN || operation == INVERSE_DIVIDE) stage <= '0;
+          if (operation == INVERSE_DIVIDE) begin
+            if (step == 2'd0) begin
+              step <= 2'd1;
+            end else if (pass == LAST_PASS) begin
+              step <= 2'd2;
+            end else begin
+              step <= 2'd0;
+              pass <= pass + 4'd1;
+            end
+          end
+        end
       end
-      if ((measure_abort || measure_start) && !preparing && !restart) cycle <= '0;
+
+      if (measure_abort || measure_start) begin
+        step <= '0;
+        pass <= '0;
+      end
+      if (restart || ((measure_abort || measure_start) && !preparing)) begin
+        stage <= '0;
+        index <= '0;
+        cycle <= '0;
+      end
     end
   end
 

@@ -15,23 +15,28 @@ PERIOD_NS = 250
 HIGH_NS = 115
 FRAME = 8
 
-READY_PERIODS = 24      # a frame that starts this long after a word change uses the new word
+READY_PERIODS = 290     # a frame that starts this long after a word change uses the new word
 LATENCY_PERIODS = 2     # valid may trail slot 1 of the next frame by this much
-MEASURE_PERIODS = 600   # the measured word reaches weight this long after the last forced frame
+MEASURE_PERIODS = 10000 # the measured word reaches weight this long after the last forced frame
+SYNC_PERIODS = 3        # pd acts at the third p1 edge after it changes
 REQUEST_PERIODS = 4     # cal_done falls this long after cal_start rises
 REQUEST_FRAMES = 3      # a calibration starts this many frames after its request at the latest
 DRIFT = 0.004           # gain change of both stages before the second calibration
 VIN_RANGE = 0.63        # beyond full scale, so that both clip codes occur
 
 # SCHEDULE, IN FRAMES
-TRIM_ON = 70
-REQUEST = 80
-EARLY = 48              # near the end of the first measurement
-TRIM_OFF = 95
-FRAMES = 165
-RANDOM_FRAMES = 260
-RANDOM_TRIM_FRAMES = 16
-RANDOM_REQUEST_FRAMES = 80
+TRIM_ON = 150
+EARLY = 560             # near the end of the first measurement
+TRIM_OFF = 700
+POWER_DOWN = 760        # for 6 frames, inside a normal frame
+REQUEST = 800
+CAL_POWER_DOWN = 2      # frames after the request, for 4 frames, inside a calibration frame
+POWER_DOWN_FRAMES = (6, 4)
+FRAMES = 1560
+RANDOM_FRAMES = 2100
+RANDOM_TRIM_FRAMES = 150
+RANDOM_FIRST_REQUEST = 20
+RANDOM_REQUEST_FRAMES = 10     # after a measurement ends
 RANDOM_FLIPS = 0.15     # chance that a decision after d3 of a forced record flips
 
 NORMAL, CAL_A_PLUS, CAL_A_MINUS, CAL_B_PLUS, CAL_B_MINUS = range(5)
@@ -84,6 +89,13 @@ class Bench:
         self.trim = product.pack(min(inverse_a + 97, 65535), inverse_b - 61, steps + 7)
         self.use_trim = int(corner in TRIMMED_FROM_RESET)
         self.cal_start = 0
+        # pd windows as (first edge, last edge + 1) of the pin, one in normal frames and one in
+        # the calibration frames of the request
+        self.power_down = [
+            (FRAME * POWER_DOWN + 5, FRAME * (POWER_DOWN + POWER_DOWN_FRAMES[0]) + 5),
+            (FRAME * (self.request_at + CAL_POWER_DOWN) + 3,
+             FRAME * (self.request_at + CAL_POWER_DOWN + POWER_DOWN_FRAMES[1]) + 3)]
+        self.held = 0
 
         self.seen = [(-FRAME * FRAMES, product.NOMINAL_WORD)]   # word in use as the logic sees it
         self.weight = product.NOMINAL_WORD
@@ -108,6 +120,20 @@ class Bench:
                 self.dut._log.error("%s, edge %d: %s", self.corner, self.edge, message)
         return ok
 
+    # POWER-DOWN
+    def pd_pin(self, edge):
+        """pd as driven before the p1 edge after `edge`."""
+        return int(any(first <= edge < last for first, last in self.power_down))
+
+    def hold(self, edge):
+        """pd as the logic acts on it at an edge, after its two synchronising flip-flops."""
+        return self.pd_pin(edge - SYNC_PERIODS)
+
+    def dropped(self, number):
+        """A frame with pd at any edge from its start to its presentation is never presented."""
+        edges = list(range(FRAME * number + 1, FRAME * number + 9)) + [FRAME * number + 10]
+        return any(self.hold(edge) for edge in edges)
+
     def read(self):
         values = {}
         for name in OUTPUTS:
@@ -119,6 +145,9 @@ class Bench:
 
     # ANALOG SIDE
     def start_frame(self, number, out):
+        if self.dropped(number):
+            self.drop_frame(number, out)
+            return
         force_a, force_b, zero_b, force_val = (out[n] for n in ("force_a", "force_b", "zero_b",
                                                                   "force_val"))
         forced = None
@@ -159,6 +188,24 @@ class Bench:
         self.frames[number] = frame
         self.pending.append(frame)
         self.track_calibration(frame)
+
+    def drop_frame(self, number, out):
+        """A frame that power-down cuts: idle controls if it starts held, and a calibration that
+        was due or under way starts over from A+ once pd falls."""
+        forced = out["force_a"] or out["force_b"] or out["zero_b"]
+        if self.hold(FRAME * number + 1):
+            self.check(not forced, f"frame {number}: forced frame started in power-down")
+        if forced or 0 < len(self.group) < 4 or not self.served:
+            self.served = False
+            self.first_forced = True
+            self.group = []
+            self.request_frame = self.resume_frame(number)
+        self.frames[number] = Frame(number, None, [0] * 16, [0] * 16)
+
+    def resume_frame(self, number):
+        while self.dropped(number):
+            number += 1
+        return number
 
     def record(self, vin, first, forced):
         return self.converter.records(vin, first=first, forced=forced)[0].tolist()
@@ -227,6 +274,10 @@ class Bench:
             self.check(not self.awaiting or self.edge < self.request + REQUEST_PERIODS,
                        "cal_done still high after a request")
             self.check(out["weight"] == self.weight, "weight changed while cal_done was high")
+        if self.hold(self.edge):
+            self.held += 1
+            self.check(out["weight"] == self.weight, "weight changed in power-down")
+            self.check(not out["valid"], "valid in power-down")
         elif self.awaiting and self.group_due is not None and self.expected_word is not None:
             if not self.check(self.edge <= self.group_due + MEASURE_PERIODS,
                               "no measured word within the allowed periods"):
@@ -248,6 +299,7 @@ class Bench:
     def finish(self):
         self.check(self.measurements == self.expected_measurements,
                    f"{self.measurements} measured words, {self.expected_measurements} expected")
+        self.check(self.held > 0, "no edge in power-down")
 
     # PRESENTATION
     def allowed_words(self, start):
@@ -301,6 +353,7 @@ class Bench:
         self.dut.use_trim.value = self.use_trim
         self.dut.trim.value = self.trim
         self.dut.cal_start.value = self.cal_start
+        self.dut.pd.value = self.pd_pin(self.edge)
         self.drive()
 
         if out["weight"] is not None:
@@ -319,6 +372,7 @@ class RandomBench(Bench):
         self.rng = np.random.default_rng([SEED, len(CORNERS)])
         self.use_trim = 1
         self.trim = self.random_word()
+        self.power_down = []
 
     def random_word(self):
         inverse_a, inverse_b = (int(v) for v in self.rng.integers(0, 1 << 16, 2))
@@ -338,7 +392,13 @@ class RandomBench(Bench):
     def schedule(self):
         if self.edge % (FRAME * RANDOM_TRIM_FRAMES) == FRAME * RANDOM_TRIM_FRAMES - 1:
             self.trim = self.random_word()
-        if self.edge % (FRAME * RANDOM_REQUEST_FRAMES) == FRAME * 20 + 3:
+        # The first request drops the measurement of reset. Later ones follow each finished or
+        # refused measurement, so that garbled records come round often.
+        if self.edge == FRAME * RANDOM_FIRST_REQUEST + 3:
+            self.ask()
+        finished = self.group_due is not None and (self.expected_word is None or not self.awaiting)
+        if finished and self.edge >= self.group_due + FRAME * RANDOM_REQUEST_FRAMES \
+                and self.edge % FRAME == 3:
             self.ask()
 
     def finish(self):
@@ -352,6 +412,7 @@ async def run(dut, bench, frames):
     # rst_n falls with the clock stopped, is held across a p1 edge and released in p2.
     dut.rst_n.value = 1
     dut.cal_start.value = 0
+    dut.pd.value = 0
     dut.da.value = 0
     dut.dbq.value = 0
     dut.use_trim.value = bench.use_trim

@@ -8,6 +8,7 @@ module reset_bench;
 
   logic        p1 = 1'b0;
   logic        rst_n = 1'b1;
+  logic        pd = 1'b0;
   logic        cal_start = 1'b0;
   logic        da = 1'b0;
   logic        dbq = 1'b0;
