@@ -10,6 +10,7 @@ WORD_BITS = 2 * INVERSE_BITS + OFFSET_BITS
 
 # DATAPATH
 ONE_BITS = 24               # fraction of the measurement's weights and estimates
+INVERSE_LIMIT = 40960       # 1/1.6 in Q0.16, the largest inverse radix of the code weights
 SCALE_BITS = 16             # fraction of the chain's code weights, in LSB
 WEIGHT_BITS = 10            # fraction of the weights held in the logic's registers, in LSB
 SCALE_NUMERATOR_BITS = 53   # 2^53 / (15 S) is 512 (16/15) / S with 24 + 16 fraction bits
@@ -128,7 +129,12 @@ def scale(word):
     return _scale(inverse_a, inverse_b)
 
 
+def _limited(inverse):
+    return min(inverse, INVERSE_LIMIT)
+
+
 def _scale(inverse_a, inverse_b):
+    inverse_a, inverse_b = _limited(inverse_a), _limited(inverse_b)
     shift = ONE_BITS - INVERSE_BITS
     total = _chain(1 << ONE_BITS, inverse_a << shift, inverse_b << shift, 1, [1] * DECISIONS,
                    ONE_BITS)
@@ -156,9 +162,13 @@ def code(bits, word):
 
 
 def chain_weights(word):
-    """Weight of each decision in 2^-16 LSB, each truncated from the one before."""
+    """Weight of each decision in 2^-16 LSB, each truncated from the one before.
+
+    Inverse radices above INVERSE_LIMIT count as the limit, which bounds every weight register.
+    """
     inverse_a, inverse_b, _ = unpack(word)
     weights = [_scale(inverse_a, inverse_b)]
+    inverse_a, inverse_b = _limited(inverse_a), _limited(inverse_b)
     for k in range(1, DECISIONS):
         weights.append((weights[-1] * (inverse_a if k % 2 else inverse_b)) >> INVERSE_BITS)
     return weights
@@ -226,6 +236,7 @@ def measure(cal_a_plus, cal_a_minus, cal_b_plus, cal_b_minus):
 
     # mean of the two stage-A totals, in code units of the measured word
     mean = [plus + minus - 1 for plus, minus in zip(records["A+"], records["A-"])]
-    total = _chain(_scale(inverse_a, inverse_b), inverse_a, inverse_b, 1, mean, INVERSE_BITS)
+    total = _chain(_scale(inverse_a, inverse_b), _limited(inverse_a), _limited(inverse_b), 1, mean,
+                   INVERSE_BITS)
     steps = (total + (1 << (SCALE_BITS - 3))) >> (SCALE_BITS - 2)
     return pack(inverse_a, inverse_b, steps)

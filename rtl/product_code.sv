@@ -24,22 +24,45 @@ module product_code #(
   localparam logic [2:0]  CAL_BP = 3'd3;
   localparam logic [2:0]  CAL_BN = 3'd4;
   localparam logic [63:0] SCALE_NUMERATOR = 64'h2222_2222_2222_2;   // floor(2^53 / 15)
+  localparam logic [63:0] INVERSE_LIMIT   = 64'd40960;               // radix 1.6
 
   // Weights of a word as the word engine prepares them, for the reset values.
   function automatic logic [319:0] word_weights(input logic [43:0] word);
     logic [63:0] weight;
     logic [63:0] total;
+    logic [63:0] inverse_a;
+    logic [63:0] inverse_b;
+    inverse_a = (word[43:28] > INVERSE_LIMIT) ? INVERSE_LIMIT : word[43:28];
+    inverse_b = (word[27:12] > INVERSE_LIMIT) ? INVERSE_LIMIT : word[27:12];
     weight = 64'd1 << 24;
     total = '0;
     for (int i = 0; i < 16; i++) begin
       total += weight;
-      weight = (weight * (i[0] ? word[27:12] : word[43:28])) >> 16;
+      weight = (weight * (i[0] ? inverse_b : inverse_a)) >> 16;
     end
     weight = SCALE_NUMERATOR / total;
     for (int i = 0; i < 16; i++) begin
       word_weights[20 * i +: 20] = 20'((weight + 64'd32) >> 6);
-      weight = (weight * (i[0] ? word[27:12] : word[43:28])) >> 16;
+      weight = (weight * (i[0] ? inverse_b : inverse_a)) >> 16;
     end
+  endfunction
+
+  // Each register holds the largest weight of any word, whose inverse radices are limited to 1/1.6.
+  function automatic int weight_width(input int k);
+    case (k)
+      0:       return 20;
+      1:       return 18;
+      2:       return 17;
+      3:       return 16;
+      4, 5:    return 15;
+      6:       return 14;
+      7, 8:    return 13;
+      9:       return 12;
+      10, 11:  return 11;
+      12:      return 10;
+      13, 14:  return 9;
+      default: return 8;
+    endcase
   endfunction
 
   localparam logic [319:0] RESET_WEIGHTS = word_weights(RESET_WORD);
@@ -73,9 +96,8 @@ module product_code #(
   assign starting = (now == 3'd1);
   assign taken = starting && prepared;
 
-  // Each register is only as wide as the largest weight of any word (radices from 1 to 2).
   for (genvar k = 0; k < 16; k++) begin : bank
-    localparam int WIDTH = (k == 0) ? 20 : (k == 1) ? 19 : (k < 4) ? 17 : 16;
+    localparam int WIDTH = weight_width(k);
     localparam int LOW = 20 * k;
     localparam logic [3:0] INDEX = k;
     logic             write_clock;

@@ -26,6 +26,7 @@ module word_engine #(
 
   localparam logic [23:0] INITIAL_INVERSE = 24'd9320676;    // 1/1.8 in Q0.24
   localparam logic [25:0] ONE             = 26'd16777216;   // Q2.24
+  localparam logic [15:0] INVERSE_LIMIT   = 16'd40960;      // radix 1.6 in the code weights
   localparam logic [3:0]  LAST_PASS       = 4'd11;          // 12 passes
 
   // floor(2^53 / (15 S)) is floor(floor(2^53 / 15) / S), whose dividend bits are 1 at 4 i + 1.
@@ -54,44 +55,52 @@ module word_engine #(
   // DATAPATH
   logic [25:0]        multiplicand;        // chain weight
   logic [27:0]        accumulator;         // partial product or remainder
-  logic [25:0]        factor;              // inverse radix digits or quotient
+  logic [25:0]        factor;              // inverse radix bits or quotient
   logic signed [29:0] total;
   logic [23:0]        estimate_a;          // inverse radices, Q0.24
   logic [23:0]        estimate_b;
 
   logic        restart;
   logic        run;
-  logic        engine_clock;
-  logic        estimate_clock;
-  logic        word_clock;
   logic [2:0]  operation;
   logic        chain;
   logic        dividing;
   logic        wide;                       // 24-bit inverse radices
+  logic        opening;                    // first cycle of a chain index
   logic [1:0]  first;                      // k - 1 of the first term
   logic        counted;                    // index has reached the first term
   logic        multiplying;
   logic        last_cycle;
-  logic        done;                       // the last cycle of an operation
+  logic        done;                       // last cycle of an operation
   logic [15:0] nonzero;
   logic [15:0] negative;
-  logic [23:0] selected_inverse;
+  logic        used;
+  logic        minus;
+  logic [15:0] field;
+  logic [15:0] limited;
   logic [23:0] inverse;
+  logic        digit;
 
-  logic [25:0]        weight;
-  logic signed [29:0] term;
-  logic [25:0]        digits;
-  logic [27:0]        partial;
-  logic [27:0]        remainder;
-  logic [28:0]        doubled;
-  logic [29:0]        difference;
-  logic               quotient_bit;
-  logic [25:0]        quotient;
-  logic               radix_inside;
+  logic [25:0] weight;
+  logic [29:0] addend;
+  logic [29:0] augend;
+  logic [25:0] partial;
+  logic [29:0] sum;                        // the one adder of terms, products and rounding
 
-  logic signed [29:0] offset_total;
-  logic signed [15:0] offset_steps;
-  logic               offset_fits;
+  logic [27:0] remainder;
+  logic [28:0] doubled;
+  logic [29:0] difference;
+  logic        quotient_bit;
+  logic [25:0] quotient;
+  logic        radix_inside;
+  logic [15:0] offset_steps;
+  logic        offset_fits;
+
+  logic        engine_clock;
+  logic        total_clock;
+  logic        estimate_a_clock;
+  logic        estimate_b_clock;
+  logic        word_clock;
 
   function automatic logic [23:0] rounded(input logic [23:0] estimate);
     logic [16:0] sum;
@@ -128,8 +137,9 @@ module word_engine #(
                   || operation == RADIX_CHAIN || operation == OFFSET_CHAIN);
   assign dividing = (operation == SCALE_DIVIDE || operation == INVERSE_DIVIDE);
   assign wide = (operation == RADIX_CHAIN);
+  assign opening = chain && cycle == 5'd0;
 
-  // OPERANDS
+  // COEFFICIENTS
   always_comb begin
     first = 2'd0;
     nonzero = 16'hffff;
@@ -149,35 +159,54 @@ module word_engine #(
     endcase
   end
 
+  assign counted = (index >= {2'd0, first});
+  assign used = counted && nonzero[4'd15 - index];
+  assign minus = negative[4'd15 - index];
+
+  // INVERSE RADICES
   // stage A after an odd decision, stage B after an even one
-  assign selected_inverse = preparing ? (index[0] ? {word[27:12], 8'd0} : {word[43:28], 8'd0})
-                                      : (index[0] ? estimate_b : estimate_a);
-  assign inverse = wide ? selected_inverse : {8'd0, selected_inverse[23:8]};
+  assign field = preparing ? (index[0] ? word[27:12] : word[43:28])
+                           : (index[0] ? estimate_b[23:8] : estimate_a[23:8]);
+  assign limited = (field > INVERSE_LIMIT) ? INVERSE_LIMIT : field;
+  assign inverse = wide ? (index[0] ? estimate_b : estimate_a) : {8'd0, limited};
 
   // CHAIN
-  // A term is added in the first cycle of each index, and its weight times the inverse radix,
-  // two bits a cycle from the least significant, gives the weight of the next index.
-  assign counted = (index >= {2'd0, first});
+  // The term of an index is added in its first cycle. Its weight times the inverse radix, one bit
+  // a cycle from the least significant, gives the weight of the next index.
   assign multiplying = counted && index != 4'd15;
-  assign last_cycle = chain ? (!multiplying || cycle == (wide ? 5'd11 : 5'd7))
+  assign last_cycle = chain ? (!multiplying || cycle == (wide ? 5'd23 : 5'd15))
                      : dividing ? (cycle == ((operation == INVERSE_DIVIDE) ? 5'd23 : 5'd25))
                      : 1'b1;
   assign weight = (index == 4'd0 && cycle == 5'd0)
                   ? ((operation == SCALE_CHAIN || operation == RADIX_CHAIN) ? ONE : factor)
                   : multiplicand;
-  assign term = (!counted || !nonzero[4'd15 - index]) ? 30'sd0
-                : negative[4'd15 - index] ? -$signed({4'd0, weight}) : $signed({4'd0, weight});
-  assign digits = (cycle == 5'd0) ? {2'd0, inverse} : factor;
-  assign partial = ((cycle == 5'd0) ? 28'd0 : accumulator)
-                   + (digits[0] ? {2'd0, weight} : 28'd0) + (digits[1] ? {1'd0, weight, 1'b0} : 28'd0);
+  assign digit = (cycle == 5'd0) ? inverse[0] : factor[0];
+
+  always_comb begin
+    if (operation == RESULT) begin
+      augend = total;
+      addend = 30'd8192;                   // offset in quarter LSB, rounded half up
+    end else if (opening && operation == WEIGHT_CHAIN) begin
+      augend = 30'd32;                     // weights rounded to 2^-10 LSB
+      addend = {4'd0, weight};
+    end else if (opening) begin
+      augend = (index == 4'd0) ? 30'd0 : total;
+      addend = !used ? 30'd0 : minus ? -{4'd0, weight} : {4'd0, weight};
+    end else begin
+      augend = {4'd0, partial};
+      addend = digit ? {4'd0, multiplicand} : 30'd0;
+    end
+  end
+  assign partial = accumulator[25:0];
+  assign sum = augend + addend;
 
   assign weight_write = run && operation == WEIGHT_CHAIN && cycle == 5'd0;
   assign weight_index = index;
-  assign weight_value = 20'((weight + 26'd32) >> 6);
+  assign weight_value = sum[25:6];
 
   // DIVIDER
   // one restoring step a cycle, the quotient shifted into factor
-  assign remainder = (cycle != 5'd0) ? accumulator
+  assign remainder = (cycle != 5'd0) ? accumulator[27:0]
                      : (operation == SCALE_DIVIDE) ? SCALE_REMAINDER : INVERSE_REMAINDER;
   assign doubled = {remainder, operation == SCALE_DIVIDE && cycle[1:0] == 2'd0};
   assign difference = {1'b0, doubled} - {2'd0, total[27:0]};
@@ -185,11 +214,9 @@ module word_engine #(
   assign quotient = {factor[24:0], quotient_bit};
   assign radix_inside = (total > 30'sd16777216) && (total < 30'sd33554432);
 
-  // offset in quarter LSB, rounded half up
-  assign offset_total = total + 30'sd8192;
-  assign offset_steps = offset_total[29:14];
-  assign offset_fits = (offset_steps >= -16'sd2048) && (offset_steps <= 16'sd2047);
-
+  // RESULT
+  assign offset_steps = sum[29:14];
+  assign offset_fits = ($signed(offset_steps) >= -16'sd2048) && ($signed(offset_steps) <= 16'sd2047);
   assign done = run && last_cycle && (!chain || index == 4'd15);
   assign measured = run && !preparing && operation == RESULT && offset_fits
                     && !measure_abort && !measure_start;
@@ -198,8 +225,11 @@ module word_engine #(
   // CLOCKS
   clock_gate engine_gate (.clock(p1), .enable(run || restart || measure_start || measure_abort),
                           .gated(engine_clock));
-  clock_gate estimate_gate (.clock(p1), .enable(measure_start || (done && operation == INVERSE_DIVIDE)),
-                            .gated(estimate_clock));
+  clock_gate total_gate (.clock(p1), .enable(run && opening), .gated(total_clock));
+  clock_gate estimate_a_gate (.clock(p1), .gated(estimate_a_clock),
+      .enable(measure_start || (done && operation == INVERSE_DIVIDE && (step == 2'd0 || pass == LAST_PASS))));
+  clock_gate estimate_b_gate (.clock(p1), .gated(estimate_b_clock),
+      .enable(measure_start || (done && operation == INVERSE_DIVIDE && step == 2'd1)));
   clock_gate word_gate (.clock(p1), .enable(restart), .gated(word_clock));
 
   always_ff @(posedge word_clock or negedge rst_n) begin
@@ -208,22 +238,20 @@ module word_engine #(
   end
 
   // ESTIMATES
-  always_ff @(posedge estimate_clock or negedge rst_n) begin
-    if (!rst_n) begin
-      estimate_a <= INITIAL_INVERSE;
-      estimate_b <= INITIAL_INVERSE;
-    end else if (measure_start) begin
-      estimate_a <= INITIAL_INVERSE;
-      estimate_b <= INITIAL_INVERSE;
-    end else if (step == 2'd0) begin
-      estimate_a <= quotient[23:0];
-    end else if (pass == LAST_PASS) begin
-      estimate_a <= rounded(estimate_a);
-      estimate_b <= rounded(quotient[23:0]);
-    end else begin
-      estimate_b <= quotient[23:0];
-    end
+  // Each pass measures r_A with the last r_B and then r_B with the new r_A.
+  always_ff @(posedge estimate_a_clock) begin
+    if (measure_start) estimate_a <= INITIAL_INVERSE;
+    else if (step == 2'd0) estimate_a <= quotient[23:0];
+    else estimate_a <= rounded(estimate_a);
   end
+
+  always_ff @(posedge estimate_b_clock) begin
+    if (measure_start) estimate_b <= INITIAL_INVERSE;
+    else if (pass == LAST_PASS) estimate_b <= rounded(quotient[23:0]);
+    else estimate_b <= quotient[23:0];
+  end
+
+  always_ff @(posedge total_clock) total <= sum;
 
   // JOBS
   always_ff @(posedge p1 or negedge rst_n) begin
@@ -251,36 +279,36 @@ module word_engine #(
     end
   end
 
-  // DATAPATH AND COUNTERS
+  // DATAPATH
+  always_ff @(posedge engine_clock) begin
+    if (run && chain) begin
+      if (cycle == 5'd0) begin
+        multiplicand <= weight;
+        accumulator  <= digit ? {3'd0, weight[25:1]} : 28'd0;
+        factor       <= {2'd0, inverse[23:1]};
+      end else begin
+        accumulator <= {2'd0, sum[26:1]};
+        factor      <= factor >> 1;
+        if (last_cycle) multiplicand <= sum[26:1];
+      end
+    end else if (run && dividing) begin
+      accumulator <= quotient_bit ? difference[27:0] : doubled[27:0];
+      factor      <= quotient;
+    end
+  end
+
+  // COUNTERS
   always_ff @(posedge engine_clock or negedge rst_n) begin
     if (!rst_n) begin
-      stage        <= '0;
-      step         <= '0;
-      pass         <= '0;
-      index        <= '0;
-      cycle        <= '0;
-      multiplicand <= '0;
-      accumulator  <= '0;
-      factor       <= '0;
-      total        <= '0;
+      stage <= '0;
+      step  <= '0;
+      pass  <= '0;
+      index <= '0;
+      cycle <= '0;
     end else begin
       if (run) begin
-        if (chain) begin
-          if (cycle == 5'd0) begin
-            total <= ((index == 4'd0) ? 30'sd0 : total) + term;
-            multiplicand <= weight;
-          end
-          accumulator <= partial >> 2;
-          factor      <= digits >> 2;
-          if (last_cycle) begin
-            if (multiplying) multiplicand <= partial[27:2];
-            index <= index + 4'd1;
-          end
-        end else if (dividing) begin
-          accumulator <= quotient_bit ? difference[27:0] : doubled[27:0];
-          factor      <= quotient;
-        end
         cycle <= last_cycle ? 5'd0 : cycle + 5'd1;
+        if (chain && last_cycle) index <= index + 4'd1;
 
         if (done) begin
           index <= '0;

@@ -15,7 +15,7 @@ PERIOD_NS = 250
 HIGH_NS = 115
 FRAME = 8
 
-READY_PERIODS = 290     # a frame that starts this long after a word change uses the new word
+READY_PERIODS = 530     # a frame that starts this long after a word change uses the new word
 LATENCY_PERIODS = 2     # valid may trail slot 1 of the next frame by this much
 MEASURE_PERIODS = 10000 # the measured word reaches weight this long after the last forced frame
 SYNC_PERIODS = 3        # pd acts at the third p1 edge after it changes
@@ -26,15 +26,15 @@ VIN_RANGE = 0.63        # beyond full scale, so that both clip codes occur
 
 # SCHEDULE, IN FRAMES
 TRIM_ON = 150
-EARLY = 560             # near the end of the first measurement
-TRIM_OFF = 700
-POWER_DOWN = 760        # for 6 frames, inside a normal frame
-REQUEST = 800
+EARLY = 1100            # near the end of the first measurement
+TRIM_OFF = 1250
+POWER_DOWN = 1400       # for 6 frames, inside a normal frame
+REQUEST = 1450
 CAL_POWER_DOWN = 2      # frames after the request, for 4 frames, inside a calibration frame
 POWER_DOWN_FRAMES = (6, 4)
-FRAMES = 1560
-RANDOM_FRAMES = 2100
-RANDOM_TRIM_FRAMES = 150
+FRAMES = 2700
+RANDOM_FRAMES = 3000
+RANDOM_TRIM_FRAMES = 400
 RANDOM_FIRST_REQUEST = 20
 RANDOM_REQUEST_FRAMES = 10     # after a measurement ends
 RANDOM_FLIPS = 0.15     # chance that a decision after d3 of a forced record flips
@@ -95,7 +95,8 @@ class Bench:
             (FRAME * POWER_DOWN + 5, FRAME * (POWER_DOWN + POWER_DOWN_FRAMES[0]) + 5),
             (FRAME * (self.request_at + CAL_POWER_DOWN) + 3,
              FRAME * (self.request_at + CAL_POWER_DOWN + POWER_DOWN_FRAMES[1]) + 3)]
-        self.held = 0
+        self.held = 0               # edges in power-down so far
+        self.held_at_due = 0
 
         self.seen = [(-FRAME * FRAMES, product.NOMINAL_WORD)]   # word in use as the logic sees it
         self.weight = product.NOMINAL_WORD
@@ -256,6 +257,7 @@ class Bench:
                 except ValueError:
                     self.expected_word = None
                 self.group_due = frame.due
+                self.held_at_due = self.held
         if not self.served:
             self.check(frame.number <= self.request_frame + REQUEST_FRAMES,
                        f"frame {frame.number}: request of frame {self.request_frame} not served")
@@ -274,14 +276,16 @@ class Bench:
             self.check(not self.awaiting or self.edge < self.request + REQUEST_PERIODS,
                        "cal_done still high after a request")
             self.check(out["weight"] == self.weight, "weight changed while cal_done was high")
+        elif self.awaiting and self.group_due is not None and self.expected_word is not None:
+            # Word changes and power-down hold the measurement back.
+            allowed = self.group_due + MEASURE_PERIODS + self.held - self.held_at_due \
+                + READY_PERIODS * sum(edge > self.group_due for edge, _ in self.seen)
+            if not self.check(self.edge <= allowed, "no measured word within the allowed periods"):
+                self.awaiting = False
         if self.hold(self.edge):
             self.held += 1
             self.check(out["weight"] == self.weight, "weight changed in power-down")
             self.check(not out["valid"], "valid in power-down")
-        elif self.awaiting and self.group_due is not None and self.expected_word is not None:
-            if not self.check(self.edge <= self.group_due + MEASURE_PERIODS,
-                              "no measured word within the allowed periods"):
-                self.awaiting = False
         self.cal_done = done
 
     def ask(self):
