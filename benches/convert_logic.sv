@@ -24,8 +24,10 @@ module convert_logic #(
   logic [43:0] weight;
   logic        cal_done;
 
-  gilt_radix_logic logic_core (
-      .p1, .rst_n, .cal_start, .da, .dbq, .trim(TRIM), .use_trim(1'b1),
+  // The word on the trim pins is also the word in use after reset. Preparing it takes 508
+  // periods, and the first level frame starts 33 periods after reset.
+  gilt_radix_logic #(.RESET_WORD(TRIM)) logic_core (
+      .p1, .rst_n, .pd(1'b0), .cal_start, .da, .dbq, .trim(TRIM), .use_trim(1'b1),
       .sel_in, .zero_a, .zero_b, .force_a, .force_b, .force_val,
       .weight, .cal_done, .code, .valid, .record, .record_kind
   );

@@ -57,10 +57,12 @@ def main():
     print(f"setup_slack_ns = {figures.setup_slack_ns:.3f}")
     print(f"hold_slack_ns = {figures.hold_slack_ns:.3f}")
     print(f"power_mw = {figures.power_mw:.4g}")
+    print(f"power_down_mw = {figures.power_down_mw:.4g}")
     print(f"cells = {figures.cells}")
     print(f"area_um2 = {figures.area_um2:.0f}")
-    print("note: power_mw is a vectorless estimate from report_power at tt, 25 C and 1.8 V, "
-          "p1 at 4 MHz, default switching activity")
+    print("note: power_mw and power_down_mw are from report_power at tt, 25 C and 1.8 V, p1 at "
+          "4 MHz, with the switching activity of the routed netlist in Icarus: 200 normal frames "
+          "of random decisions after the measurement, and 200 frames' time in power-down")
     print(f"note: the flow took {wall:.0f} s wall and {cpu:.0f} s CPU")
 
 

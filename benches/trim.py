@@ -19,8 +19,8 @@ MODULE = "trim"
 PERIOD_NS = 250
 HIGH_NS = 115
 FRAME = 8                   # p1 periods a conversion
-CAL_PERIODS = 1000          # bound on cal_done after reset
-READY_PERIODS = 24          # a frame starting this long after a trim change uses the new word
+CAL_PERIODS = 10100         # bound on cal_done after reset
+READY_PERIODS = 530         # a frame starting this long after a trim change uses the new word
 TAIL_PERIODS = 2 * FRAME    # bound on the last code after its frame
 
 CALIBRATION = ("A+", "A-", "B+", "B-")
@@ -230,6 +230,7 @@ def _cocotb_test():
         # reset with use_trim low
         # rst_n falls with the clock stopped, is held across a p1 edge and released in p2.
         dut.rst_n.value = 1
+        dut.pd.value = 0
         dut.cal_start.value = 0
         dut.da.value = 0
         dut.dbq.value = 0

@@ -8,10 +8,6 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 
-# The generic ABC pass of Yosys's synth spends over 15 CPU-minutes in '&fraig -x' on the
-# multipliers, so it is left out and the mapping pass with the Liberty does all the work.
-#export SYNTH_ARGS = -noabc
-
 # The flow guesses the ABC target from the SDC in picoseconds, but our SDC is in nanoseconds.
 export ABC_CLOCK_PERIOD_IN_PS = 250000
 export ABC_AREA = 1
@@ -35,11 +31,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # FLOORPLAN AND PLACEMENT
-# At 50 % and a density of 0.65 the routability-driven placement iterated for 3 to 4 minutes and
-# the router started from about 6,000 violations around the multipliers; at 35 % and 0.5 the
-# whole flow took 46 CPU-minutes against 68 to 76 (runs in doc/notes/logic-size.md).
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
 # The setup slack is over 100 ns of the 250 ns period, so placement need not be timing-driven.
 export GPL_TIMING_DRIVEN = 0
 

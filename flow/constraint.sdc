@@ -30,12 +30,19 @@ foreach port [all_inputs -no_clocks] {
 set_input_delay {*}$outside -max 130 $decisions
 set_input_delay {*}$outside -min 115 $decisions
 
-# The remaining inputs are static trims or are synchronised inside (cal_start), and get half
-# a period.
+# The remaining inputs are static trims or are synchronised inside (cal_start, pd), and get half
+# a period. Like the decisions, they change only in p2.
 set_input_delay {*}$outside -max 125 $other_inputs
-set_input_delay {*}$outside -min 0 $other_inputs
+set_input_delay {*}$outside -min 115 $other_inputs
 
 # Controls pass latches in ctrl that close when p1 falls (controls of p2) or when p2 falls
 # (controls of p1), so every output must settle within 110 ns of p1 rising.
 set_output_delay {*}$outside -max 140 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
+
+# WEIGHT COPY
+# The prepared weights stand still for at least a period before a frame start copies them into
+# use, so the copy has no hold check. Without this exception each of the 211 bits gets a delay
+# buffer against the skew between the two gated clocks.
+set_false_path -hold -from [get_cells {product_code.bank*.next*}] \
+  -to [get_cells {product_code.bank*.used*}]

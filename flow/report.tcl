@@ -38,8 +38,17 @@ foreach corner {slow fast} {
 }
 
 # POWER AND SIZE
+# Switching activity of the routed netlist in normal frames, then in power-down with p1 running.
 section "typical power"
+read_vcd -scope power_bench/dut $::env(NORMAL_VCD)
 report_power -scene typical >> $report
+section "typical power activity"
+report_activity_annotation >> $report
+section "power-down power"
+read_vcd -scope power_bench/dut $::env(POWER_DOWN_VCD)
+report_power -scene typical >> $report
+section "power-down power activity"
+report_activity_annotation >> $report
 section "cell usage"
 utl::redirectFileAppendBegin $report
 report_cell_usage

@@ -20,4 +20,17 @@ export OMP_WAIT_POLICY=PASSIVE
 orfs=(make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       NUM_CORES="$cores" "$@")
 "${orfs[@]}" finish
+
+# ACTIVITY
+# The routed netlist runs in Icarus on the kit's cell models, once in normal frames and once in
+# power-down, and report.tcl reads each dump for the power at typical.
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+mkdir -p power
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s power_bench -o power/bench.vvp \
+  "$root/flow/power_bench.sv" results/sky130hd/gilt_radix_logic/base/6_final.v \
+  "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
+vvp -n power/bench.vvp +vcd=power/normal.vcd > power/normal.log
+vvp -n power/bench.vvp +vcd=power/power_down.vcd +power_down > power/power_down.log
+export NORMAL_VCD=$work/power/normal.vcd POWER_DOWN_VCD=$work/power/power_down.vcd
+
 "${orfs[@]}" run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=7_corners

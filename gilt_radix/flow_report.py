@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass
 
 CORNERS = ("slow", "fast")
+ANNOTATED_FRACTION = 0.95   # pins whose activity must come from the simulation
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -16,6 +17,7 @@ class FlowFigures:
     setup_slack_ns: float
     hold_slack_ns: float
     power_mw: float
+    power_down_mw: float
     cells: int
     area_um2: float
 
@@ -88,6 +90,29 @@ def total_power_w(text):
     raise FlowReportError("the power table has no Total row")
 
 
+def annotated_fraction(text, what):
+    """Share of pins that report_activity_annotation found in the dump."""
+    counts = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not fields[1].isdigit():
+            raise FlowReportError(f"{what}: unexpected row '{line.strip()}'")
+        counts[fields[0]] = int(fields[1])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise FlowReportError(f"{what}: no count of pins from the dump and of pins without activity")
+    return counts["vcd"] / sum(counts.values())
+
+
+def simulated_power_mw(parts, title):
+    """Total power of a section whose activity comes from a dump of the routed netlist."""
+    fraction = annotated_fraction(section(parts, f"{title} activity"), f"{title} activity")
+    if fraction < ANNOTATED_FRACTION:
+        raise FlowReportError(f"{title}: only {100 * fraction:.1f} % of the pins have simulated activity")
+    return 1e3 * total_power_w(section(parts, title))
+
+
 def cell_usage(text):
     """Rows of report_cell_usage as {type: (count, area)}."""
     rows = {}
@@ -157,7 +182,8 @@ def figures(report, route_drc):
         violations=violations,
         setup_slack_ns=min(setup.values()),
         hold_slack_ns=min(hold.values()),
-        power_mw=1e3 * total_power_w(section(parts, "typical power")),
+        power_mw=simulated_power_mw(parts, "typical power"),
+        power_down_mw=simulated_power_mw(parts, "power-down power"),
         cells=logic_cells(section(parts, "cell usage")),
         area_um2=design_area_um2(section(parts, "design area")),
     )

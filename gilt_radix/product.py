@@ -11,6 +11,7 @@ WORD_BITS = 2 * INVERSE_BITS + OFFSET_BITS
 # DATAPATH
 ONE_BITS = 24               # fraction of the measurement's weights and estimates
 INVERSE_LIMIT = 40960       # 1/1.6 in Q0.16, the largest inverse radix of the code weights
+WEIGHT_WIDTHS = (20, 18, 17, 16, 15, 15, 14, 13, 13, 12, 11, 11, 10, 9, 9, 8)   # register bits
 SCALE_BITS = 16             # fraction of the chain's code weights, in LSB
 WEIGHT_BITS = 10            # fraction of the weights held in the logic's registers, in LSB
 SCALE_NUMERATOR_BITS = 53   # 2^53 / (15 S) is 512 (16/15) / S with 24 + 16 fraction bits

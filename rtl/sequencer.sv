@@ -33,8 +33,7 @@ module sequencer (
 
   logic [2:0]  next_kind;
   logic [2:0]  ended_kind;
-  logic [15:0] current;
-  logic [15:0] ended;
+  logic [15:0] current;                // d1 in bit 15, until slot 1 of the next frame
   logic        cal_request;
   logic        cal_meta;               // cal_start comes from outside the p1 domain
   logic        cal_sync;
@@ -85,7 +84,6 @@ module sequencer (
       next_kind   <= CAL_AP;
       ended_kind  <= IDLE;
       current     <= '0;
-      ended       <= '0;
       cal_meta    <= 1'b0;
       cal_sync    <= 1'b0;
       cal_last    <= 1'b0;
@@ -130,12 +128,11 @@ module sequencer (
       valid <= 1'b0;
       case (now)
         3'd0: begin
-          ended      <= {current[15:3], dbq, da, 1'b0};
-          ended_kind <= kind;
-          current    <= '0;
+          current[2:1] <= {dbq, da};
+          ended_kind   <= kind;
         end
         3'd1: begin
-          decisions <= {ended[15:1], dbq};
+          decisions <= {current[15:1], dbq};
           if (is_cal_a(ended_kind)) decisions[15] <= positive(ended_kind);
           if (is_cal_b(ended_kind)) decisions[14] <= positive(ended_kind);
           frame_kind  <= ended_kind;

@@ -31,6 +31,7 @@ def test_known_report(report, route_drc):
     assert figures.setup_slack_ns == pytest.approx(107.88)
     assert figures.hold_slack_ns == pytest.approx(0.104)
     assert figures.power_mw == pytest.approx(0.0271)
+    assert figures.power_down_mw == pytest.approx(0.00646)
     assert figures.cells == 1129 - 707 - 99
     assert figures.area_um2 == pytest.approx(3405)
 
@@ -65,7 +66,8 @@ def test_fast_corner_worse(report, route_drc):
 # MISSING OR GARBLED
 
 @pytest.mark.parametrize("title", ["slow setup", "fast hold", "typical power", "cell usage",
-                                   "design area", "antennas", "unrouted nets"])
+                                   "design area", "antennas", "unrouted nets",
+                                   "typical power activity", "power-down power"])
 def test_missing_section_raises(report, route_drc, title):
     report = replace_once(report, f"==== {title}\n", "==== something else\n")
     with pytest.raises(FlowReportError):
@@ -77,6 +79,9 @@ def test_missing_section_raises(report, route_drc, title):
     ("p1                                     0.104", "p1                                     0.1x4"),
     ("asynchronous                         123.570\np1                                   109.000", ""),
     ("Total                  2.08e-05", "Sum                    2.08e-05"),
+    ("Total                  5.12e-06", "Sum                    5.12e-06"),
+    ("vcd          1024\n", "vcd          all\n"),
+    ("vcd          1021\n", ""),
     ("  Total                                  1129    7369.57", ""),
     ("Design area 3405 um^2", "Design area ? um^2"),
     ("Found 1 net violations", "Found some net violations"),
@@ -85,6 +90,13 @@ def test_missing_section_raises(report, route_drc, title):
 def test_garbled_section_raises(report, route_drc, old, new):
     report = replace_once(report, old, new)
     with pytest.raises(FlowReportError):
+        flow_report.figures(report, route_drc)
+
+
+def test_power_without_simulated_activity_raises(report, route_drc):
+    report = replace_once(report, "vcd          1021\nunannotated     3",
+                          "vcd            21\nunannotated  1003")
+    with pytest.raises(FlowReportError, match="simulated activity"):
         flow_report.figures(report, route_drc)
 
 

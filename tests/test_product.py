@@ -33,8 +33,29 @@ def float_value(bits, word):
 def test_nominal_word():
     assert product.unpack(product.NOMINAL_WORD) == (36409, 36409, 0)
     assert product.NOMINAL_WORD == product.word_from(1.8, 1.8, 0.0)
-    # the reset value of the RTL's scale register
     assert product.scale(product.NOMINAL_WORD) == 15908541
+    # the reset values of the RTL's weight registers, 2^-10 LSB
+    weights = product.code_weights(product.NOMINAL_WORD)
+    assert weights[:3] == [248571, 138095, 76720] and weights[-1] == 37
+    assert weights[0] == round(15908541 / 64)
+
+
+def test_weights_fit_their_registers():
+    # the largest inverse radices give the largest weights, and larger ones count as the limit
+    steps = list(range(0, product.INVERSE_LIMIT, 1021)) + [product.INVERSE_LIMIT, 65535]
+    largest = [0] * 16
+    for inverse_a in steps:
+        for inverse_b in steps:
+            weights = product.code_weights(product.pack(inverse_a, inverse_b, 0))
+            largest = [max(a, b) for a, b in zip(largest, weights)]
+    assert [value.bit_length() for value in largest] == list(product.WEIGHT_WIDTHS)
+
+
+def test_inverse_radix_beyond_the_limit_counts_as_the_limit():
+    limit = product.pack(product.INVERSE_LIMIT, 36409, 8)
+    beyond = product.pack(65535, 36409, 8)
+    assert product.code_weights(beyond) == product.code_weights(limit)
+    assert product.code_weights(limit) != product.code_weights(product.pack(40000, 36409, 8))
 
 
 def test_end_codes_clip():
