@@ -31,10 +31,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 # The setup slack is over 100 ns of the 250 ns period, so placement need not be timing-driven.
 export GPL_TIMING_DRIVEN = 0
+
+# CLOCK TREE
+# At 4 MHz small buffers do. The stock choice of clkbuf_16 gave 47 uW of the 101 uW in normal
+# frames and about 4,000 um2 of buffers for the 27 gated clocks.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 # ROUTING
 # These replace the stock detailed_route options, with one access point for each pin added.

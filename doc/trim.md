@@ -10,12 +10,13 @@ part then uses the 25 C weights at every temperature, and the tester needs no ar
 1. At 25 C, hold use_trim low and reset the logic. Every reset starts with the four calibration
    frames (stage A forced to +1 and -1, then stage B forced to +1 and -1). Each of them samples vcm,
    so the input level does not matter.
-2. Wait for cal_done. In RTL simulation it is asserted 407 p1 periods after reset, and a part that
-   has not asserted it within 1000 p1 periods is rejected.
+2. Wait for cal_done. In RTL simulation it is asserted 8,957 p1 periods after reset, and a part
+   that has not asserted it within 10,100 p1 periods is rejected.
 3. Read weight[43:0] and store it with the part.
-4. Drive the stored word on trim[43:0] and assert use_trim. Every frame that starts 24 p1 periods
+4. Drive the stored word on trim[43:0] and assert use_trim. Every frame that starts 530 p1 periods
    or more after the change converts with the new word.
-5. Convert the test levels and read code[9:0] at each valid, one code a frame.
+5. Convert the test levels and read code[9:0] at each valid, one code a frame. pd stays low
+   throughout.
 
 The INL rows of the specification (inl_over_temperature and its stretch row) are judged with
 exactly the word read in step 3, at the same process corner and supply.
@@ -69,7 +70,7 @@ level frames repeat the first level's record.
 | trim_code_mismatches | codes that differ from the bit-true product code of the level's record under the word read |
 
 The bench also prints the word in hex with its radices and offset. It exits non-zero when the file
-is missing or garbled, the simulation does not run, cal_done is not asserted within 1000 p1
+is missing or garbled, the simulation does not run, cal_done is not asserted within 10,100 p1
 periods, or fewer codes are read than levels given. A different word or code is counted and exits
 0, or 1 with --strict.
 
