@@ -72,7 +72,7 @@ module gilt_radix_logic #(
   );
 
   product_code #(.RESET_WORD(RESET_WORD)) product_code (
-      .p1, .rst_n, .slot, .kind, .da, .dbq,
+      .p1, .rst_n, .hold, .slot, .kind, .da, .dbq,
       .weight_write, .weight_index, .weight_value,
       .prepared, .prepared_offset(prepared_word[11:0]),
       .taken, .code

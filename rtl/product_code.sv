@@ -6,6 +6,7 @@ module product_code #(
 ) (
     input  logic        p1,
     input  logic        rst_n,
+    input  logic        hold,              // power-down
     input  logic [2:0]  slot,
     input  logic [2:0]  kind,
     input  logic        da,
@@ -70,6 +71,7 @@ module product_code #(
   logic [2:0]  now;
   logic        starting;                   // d16 of the last frame and d1 of this one
   logic        use_clock;
+  logic        sum_clock;
 
   // WEIGHT REGISTERS
   wire [319:0]  next_weights;             // prepared word, w1 in bits 19 to 0
@@ -132,8 +134,9 @@ module product_code #(
   assign odd = (starting && (kind == CAL_AP || kind == CAL_AN)) ? (kind == CAL_AP) : da;
   assign even = (now == 3'd2 && (kind == CAL_BP || kind == CAL_BN)) ? (kind == CAL_BP) : dbq;
 
-  // d(2 now - 1) is w(2 slot + 1), and d(2 now - 2) the one before it, w16 of the last frame at slot 0
-  assign odd_index = {slot, 1'b0};
+  // d(2 now - 1) is w(2 slot + 1), and d(2 now - 2) the one before it, w16 of the last frame at
+  // slot 0. In power-down the sum and its operands stand still.
+  assign odd_index = hold ? 4'd0 : {slot, 1'b0};
   assign even_index = odd_index - 4'd1;
   assign odd_weight = taken ? next_weights[19:0] : weights[20 * odd_index +: 20];
   assign odd_term = signed_weight(odd, odd_weight);
@@ -143,7 +146,9 @@ module product_code #(
   assign value = 23'sd524288 + total + even_term - $signed({{3{offset[11]}}, offset, 8'd0});
   assign clipped = (value < 0) ? 10'd0 : (value[21:20] != 2'b00) ? 10'd1023 : value[19:10];
 
-  always_ff @(posedge p1 or negedge rst_n) begin
+  clock_gate sum_gate (.clock(p1), .enable(!hold), .gated(sum_clock));
+
+  always_ff @(posedge sum_clock or negedge rst_n) begin
     if (!rst_n) begin
       total <= '0;
       code  <= '0;
