@@ -13,18 +13,18 @@ XMNRC vbias grep rrep vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 ad=1.595 as=1.
 XMNRS rrep vbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ sized for the current the sink carries at balance
 
 * INPUT PAIR
-XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 8 diodes, 160 uA
-XMPIP foldn inp tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ short L for low threshold at 0.17 V input CM
-XMPIN foldp inn tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ short L for low threshold at 0.17 V input CM
+XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ 8 diodes, 160 uA
+XMPIP foldn inp tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.2 ad=26.1 as=26.1 pd=180.58 ps=180.58  $ short L for low threshold at 0.17 V input CM
+XMPIN foldp inn tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.2 ad=26.1 as=26.1 pd=180.58 ps=180.58  $ short L for low threshold at 0.17 V input CM
 
 * FOLDED CASCODE
-XMPSp srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 80 uA, long L for output resistance
-XMPCp outp vcasp srcp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide for 0.12 V saturation at the top of the swing
+XMPSp srcp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 80 uA, long L for output resistance
+XMPCp outp vcasp srcp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for 0.12 V saturation at the top of the swing
 XMNCp outp gcasp foldp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt lowers the booster output, wide for low saturation
 XMNSAp foldp vbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ two thirds of the sink, fixed
 XMNSBp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one third of the sink, CMFB
-XMPSn srcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 80 uA, long L for output resistance
-XMPCn outn vcasp srcn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide for 0.12 V saturation at the top of the swing
+XMPSn srcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 80 uA, long L for output resistance
+XMPCn outn vcasp srcn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for 0.12 V saturation at the top of the swing
 XMNCn outn gcasn foldn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt lowers the booster output, wide for low saturation
 XMNSAn foldn vbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ two thirds of the sink, fixed
 XMNSBn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one third of the sink, CMFB
@@ -32,16 +32,16 @@ XMNSBn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 p
 * CASCODE BOOSTERS
 * Each booster holds its fold node at vfref. The third one does the same for the sink replica,
 * so vbias is the sink gate voltage that carries the balanced current at the real fold voltage.
-XMBTp btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
-XMBFp gcasp foldp btp btp sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
-XMBRp bdp vfref btp btp sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
-XMBDp bdp bdp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
-XMBMp gcasp bdp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
-XMBTn btn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
-XMBFn gcasn foldn btn btn sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
-XMBRn bdn vfref btn btn sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
-XMBDn bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
-XMBMn gcasn bdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for booster gain
+XMBTp btp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 20 uA
+XMBFp gcasp foldp btp btp sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long L for booster gain
+XMBRp bdp vfref btp btp sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long L for booster gain
+XMBDp bdp bdp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for booster gain
+XMBMp gcasp bdp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for booster gain
+XMBTn btn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 20 uA
+XMBFn gcasn foldn btn btn sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long L for booster gain
+XMBRn bdn vfref btn btn sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long L for booster gain
+XMBDn bdn bdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for booster gain
+XMBMn gcasn bdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for booster gain
 XMBTr btr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 5 uA
 XMBFr grep rrep btr btr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
 XMBRr bdr vfref btr btr sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long L for booster gain
@@ -54,8 +54,12 @@ XMBMr grep bdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * the signal path, so it takes the larger load.
 XCBp0 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBp1 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBp2 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBp3 gcasp vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBn0 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBn1 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBn2 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
+XCBn3 gcasn vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBr0 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBr1 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 XCBr2 grep vss sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52

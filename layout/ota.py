@@ -17,12 +17,12 @@ OTA = {
     "XMPD": ("p", 1.5, 1, 1, "vcasp", "vcasp", "vdd", "vdd"),
     "XMNRC": ("nl", 5.5, 0.5, 1, "vbias", "grep", "rrep", "vss"),
     "XMNRS": ("n", 7.5, 0.5, 2, "rrep", "vbias", "vss", "vss"),
-    "XMPTa": ("p", 60, 1, 12, "tail", "ibias", "vdd", "vdd"),      # half of XMPT
-    "XMPTb": ("p", 60, 1, 12, "tail", "ibias", "vdd", "vdd"),
-    "XMPIPa": ("p", 30, 0.2, 6, "foldn", "inp", "tail", "tail"),   # half of XMPIP
-    "XMPIPb": ("p", 30, 0.2, 6, "foldn", "inp", "tail", "tail"),
-    "XMPINa": ("p", 30, 0.2, 6, "foldp", "inn", "tail", "tail"),   # half of XMPIN
-    "XMPINb": ("p", 30, 0.2, 6, "foldp", "inn", "tail", "tail"),
+    "XMPTa": ("p", 90, 1, 12, "tail", "ibias", "vdd", "vdd"),      # half of XMPT
+    "XMPTb": ("p", 90, 1, 12, "tail", "ibias", "vdd", "vdd"),
+    "XMPIPa": ("p", 45, 0.2, 6, "foldn", "inp", "tail", "tail"),   # half of XMPIP
+    "XMPIPb": ("p", 45, 0.2, 6, "foldn", "inp", "tail", "tail"),
+    "XMPINa": ("p", 45, 0.2, 6, "foldp", "inn", "tail", "tail"),   # half of XMPIN
+    "XMPINb": ("p", 45, 0.2, 6, "foldp", "inn", "tail", "tail"),
     "XMBTr": ("p", 3.75, 1, 1, "btr", "ibias", "vdd", "vdd"),
     "XMBFr": ("p", 8, 1, 2, "grep", "rrep", "btr", "btr"),
     "XMBRr": ("p", 8, 1, 2, "bdr", "vfref", "btr", "btr"),
@@ -31,16 +31,16 @@ OTA = {
 }
 for side in ("p", "n"):
     OTA.update({
-        f"XMPS{side}": ("p", 60, 1, 12, f"src{side}", "ibias", "vdd", "vdd"),
-        f"XMPC{side}": ("p", 80, 0.5, 16, f"out{side}", "vcasp", f"src{side}", "vdd"),
+        f"XMPS{side}": ("p", 30, 1, 12, f"src{side}", "ibias", "vdd", "vdd"),
+        f"XMPC{side}": ("p", 40, 0.5, 16, f"out{side}", "vcasp", f"src{side}", "vdd"),
         f"XMNC{side}": ("nl", 40, 0.5, 8, f"out{side}", f"gcas{side}", f"fold{side}", "vss"),
         f"XMNSA{side}": ("n", 72, 0.5, 12, f"fold{side}", "vbias", "vss", "vss"),
         f"XMNSB{side}": ("n", 36, 0.5, 6, f"fold{side}", "cmfb", "vss", "vss"),
-        f"XMBT{side}": ("p", 3.75, 1, 1, f"bt{side}", "ibias", "vdd", "vdd"),
-        f"XMBF{side}": ("p", 8, 1, 2, f"gcas{side}", f"fold{side}", f"bt{side}", f"bt{side}"),
-        f"XMBR{side}": ("p", 8, 1, 2, f"bd{side}", "vfref", f"bt{side}", f"bt{side}"),
-        f"XMBD{side}": ("n", 4, 2, 1, f"bd{side}", f"bd{side}", "vss", "vss"),
-        f"XMBM{side}": ("n", 4, 2, 1, f"gcas{side}", f"bd{side}", "vss", "vss"),
+        f"XMBT{side}": ("p", 15, 1, 2, f"bt{side}", "ibias", "vdd", "vdd"),
+        f"XMBF{side}": ("p", 16, 0.5, 4, f"gcas{side}", f"fold{side}", f"bt{side}", f"bt{side}"),
+        f"XMBR{side}": ("p", 16, 0.5, 4, f"bd{side}", "vfref", f"bt{side}", f"bt{side}"),
+        f"XMBD{side}": ("n", 2, 2, 1, f"bd{side}", f"bd{side}", "vss", "vss"),
+        f"XMBM{side}": ("n", 2, 2, 1, f"gcas{side}", f"bd{side}", "vss", "vss"),
     })
 QUAD = {"XMPIPa", "XMPIPb", "XMPINa", "XMPINb"}
 
@@ -89,8 +89,9 @@ OFFSETS = {
     "XMBFp.d": 400, "XMBFn.d": -400, "XMBRp.d": -440, "XMBRn.d": 440,
     "XMPIPa.d": 420, "XMPINa.d": -420,
     "XMOP.s": -420, "XMON.s": 420, "XMB.s": -420,
+    "btp rail": 1000, "XMNSAp.d": -200, "XMNSAn.d": 200, "XMBRn.g": 10,
 }
-OUTER_GATES = {"XMPTb", "XMPF", "XMBTr", "XMBRp", "XMBRn", "XMPIPa", "XMPINa"}
+OUTER_GATES = {"XMPTb", "XMPF", "XMBTr", "XMBTn", "XMBRp", "XMBRn", "XMPIPa", "XMPINa"}
 
 # BOOSTER COMPENSATION
 # MIM units as net: [(column, row)], columns counted out from the axis on the net's own side, rows up
@@ -98,8 +99,8 @@ OUTER_GATES = {"XMPTb", "XMPF", "XMBTr", "XMBRp", "XMBRn", "XMPIPa", "XMPINa"}
 # has to cross the lane above inp and inn.
 MIM_SIDE = 3.52
 MIM_UNITS = {
-    "gcasp": [(4, 0), (4, 1)],
-    "gcasn": [(4, 0), (4, 1)],
+    "gcasp": [(4, row) for row in range(4)],
+    "gcasn": [(4, row) for row in range(4)],
     "grep": [(column, row) for row in range(3) for column in range(4) if (column, row) != (3, 2)],
 }
 MIM_SIDES = {"gcasp": -1, "gcasn": 1, "grep": 1}
