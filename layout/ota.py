@@ -12,17 +12,17 @@ KINDS = {"n": "nfet_01v8", "nl": "nfet_01v8_lvt", "p": "pfet_01v8"}
 OTA = {
     "XMPB": ("p", 15, 1, 3, "ibias", "ibias", "vdd", "vdd"),
     "XMPR": ("p", 7.5, 1, 2, "vbias", "ibias", "vdd", "vdd"),
-    "XMPF": ("p", 3.75, 1, 1, "vfref", "ibias", "vdd", "vdd"),
+    "XMPF": ("p", 5.625, 1, 1, "vfref", "ibias", "vdd", "vdd"),
     "XMNP": ("n", 6.75, 0.5, 2, "vcasp", "vbias", "vss", "vss"),
     "XMPD": ("p", 1.5, 1, 1, "vcasp", "vcasp", "vdd", "vdd"),
     "XMNRC": ("nl", 5.5, 0.5, 1, "vbias", "grep", "rrep", "vss"),
-    "XMNRS": ("n", 7.5, 0.5, 2, "rrep", "vbias", "vss", "vss"),
-    "XMPTa": ("p", 90, 1, 12, "tail", "ibias", "vdd", "vdd"),      # half of XMPT
-    "XMPTb": ("p", 90, 1, 12, "tail", "ibias", "vdd", "vdd"),
-    "XMPIPa": ("p", 45, 0.2, 6, "foldn", "inp", "tail", "tail"),   # half of XMPIP
-    "XMPIPb": ("p", 45, 0.2, 6, "foldn", "inp", "tail", "tail"),
-    "XMPINa": ("p", 45, 0.2, 6, "foldp", "inn", "tail", "tail"),   # half of XMPIN
-    "XMPINb": ("p", 45, 0.2, 6, "foldp", "inn", "tail", "tail"),
+    "XMNRS": ("n", 7.5, 0.75, 1, "rrep", "vbias", "vss", "vss"),
+    "XMPTa": ("p", 97.5, 1, 12, "tail", "ibias", "vdd", "vdd"),      # half of XMPT
+    "XMPTb": ("p", 97.5, 1, 12, "tail", "ibias", "vdd", "vdd"),
+    "XMPIPa": ("p", 48.75, 0.2, 6, "foldn", "inp", "tail", "tail"),   # half of XMPIP
+    "XMPIPb": ("p", 48.75, 0.2, 6, "foldn", "inp", "tail", "tail"),
+    "XMPINa": ("p", 48.75, 0.2, 6, "foldp", "inn", "tail", "tail"),   # half of XMPIN
+    "XMPINb": ("p", 48.75, 0.2, 6, "foldp", "inn", "tail", "tail"),
     "XMBTr": ("p", 3.75, 1, 1, "btr", "ibias", "vdd", "vdd"),
     "XMBFr": ("p", 8, 1, 2, "grep", "rrep", "btr", "btr"),
     "XMBRr": ("p", 8, 1, 2, "bdr", "vfref", "btr", "btr"),
@@ -31,11 +31,11 @@ OTA = {
 }
 for side in ("p", "n"):
     OTA.update({
-        f"XMPS{side}": ("p", 30, 1, 12, f"src{side}", "ibias", "vdd", "vdd"),
-        f"XMPC{side}": ("p", 40, 0.5, 16, f"out{side}", "vcasp", f"src{side}", "vdd"),
+        f"XMPS{side}": ("p", 22.5, 1, 12, f"src{side}", "ibias", "vdd", "vdd"),
+        f"XMPC{side}": ("p", 30, 0.5, 16, f"out{side}", "vcasp", f"src{side}", "vdd"),
         f"XMNC{side}": ("nl", 40, 0.5, 8, f"out{side}", f"gcas{side}", f"fold{side}", "vss"),
-        f"XMNSA{side}": ("n", 72, 0.5, 12, f"fold{side}", "vbias", "vss", "vss"),
-        f"XMNSB{side}": ("n", 36, 0.5, 6, f"fold{side}", "cmfb", "vss", "vss"),
+        f"XMNSA{side}": ("n", 72, 0.75, 8, f"fold{side}", "vbias", "vss", "vss"),
+        f"XMNSB{side}": ("n", 36, 0.75, 4, f"fold{side}", "cmfb", "vss", "vss"),
         f"XMBT{side}": ("p", 15, 1, 2, f"bt{side}", "ibias", "vdd", "vdd"),
         f"XMBF{side}": ("p", 16, 0.5, 4, f"gcas{side}", f"fold{side}", f"bt{side}", f"bt{side}"),
         f"XMBR{side}": ("p", 16, 0.5, 4, f"bd{side}", "vfref", f"bt{side}", f"bt{side}"),
@@ -87,7 +87,7 @@ OFFSETS = {
     "XMNRC.s": 420, "XMPB.d": -230,
     "XMNCp.d": 620, "XMNCp.s": 620, "XMNCn.d": -620, "XMNCn.s": -620,
     "XMBFp.d": 400, "XMBFn.d": -400, "XMBRp.d": -440, "XMBRn.d": 440,
-    "XMPIPa.d": 420, "XMPINa.d": -420,
+    "XMPIPa.d": 420, "XMPIPb.d": 850, "XMPINa.d": -420,
     "XMOP.s": -420, "XMON.s": 420, "XMB.s": -420,
     "btp rail": 1000, "XMNSAp.d": -200, "XMNSAn.d": 200, "XMBRn.g": 10,
 }
@@ -99,9 +99,9 @@ OUTER_GATES = {"XMPTb", "XMPF", "XMBTr", "XMBTn", "XMBRp", "XMBRn", "XMPIPa", "X
 # has to cross the lane above inp and inn.
 MIM_SIDE = 3.52
 MIM_UNITS = {
-    "gcasp": [(4, row) for row in range(4)],
-    "gcasn": [(4, row) for row in range(4)],
-    "grep": [(column, row) for row in range(3) for column in range(4) if (column, row) != (3, 2)],
+    "gcasp": [(column, row) for column in (3, 4) for row in range(4)],
+    "gcasn": [(column, row) for column in (3, 4) for row in range(4)],
+    "grep": [(column, row) for row in range(4) for column in range(3) if (column, row) != (2, 3)],
 }
 MIM_SIDES = {"gcasp": -1, "gcasn": 1, "grep": 1}
 DROPS = {"gcasp": -20720, "gcasn": 20720, "grep": 10000}    # x of each net's drop from its track to met4
