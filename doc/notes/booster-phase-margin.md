@@ -23,3 +23,7 @@ unchanged (78.26, 75.36 and 71.57 dB, ota_gain), and mdac_settle at ss shows no 
 residue is within 0.6 mV after 26 ns at -40 C and 32 ns at 125 C, and 0.0001 and 0.0005 mV from
 its final value at 100 ns (schematic). The replica loop is off the signal path, so it
 takes the larger load.
+
+## Later change
+The main boosters now run at 20 uA with 16/0.5 inputs, 2/2 mirrors and eight units on each
+output, to cut their noise (see the notes on OTA noise and on booster margin with a faster booster).

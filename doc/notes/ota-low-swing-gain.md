@@ -19,3 +19,8 @@ the fold voltage. The least gain over the swing is 78.3 dB at tt, 75.4 dB at ss 
 drain voltage at 125 C. The boosters are inside the amplify loop. Their local loops are taken by ota_loop, which
 first found them short of margin (see the note on booster phase margin). The residue at ss is within 0.0003 mV of
 its final value 100 ns into the amplify phase (mdac_settle, schematic).
+
+## Later change
+For lower sink flicker noise the sinks are now 0.75 um long, and vfref carries 7.5 uA, so the fold
+nodes sit near 0.2 V. With 30 uA in each PMOS branch the cascodes need less voltage, and the least
+gain over the swing rose (see the note on OTA noise).
