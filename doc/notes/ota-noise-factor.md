@@ -61,9 +61,29 @@ capacitance lowers the feedback factor, and a 0.15 um input pair gave more noise
 
 ## Results
 Figures of the extracted stage, with the comparator, bias and control blocks from their schematics.
+The model's figures before the change are from the same bench on commit bc2dd75, run here.
 
-| figure | corner | before | after | command |
-| --- | --- | ---: | ---: | --- |
-| sndr_db | ss, 125 C | 59.34 | 60.53 | `signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` |
-| input_noise_uv | ss, 125 C | 269.9 | 164.9 | same run |
-| stage_noise_uv | ss, 125 C | 382.6 | 210.7 | same run |
+| figure | corner | before | after | limit | command |
+| --- | --- | ---: | ---: | ---: | --- |
+| sndr_db | ss, 125 C | 59.34 | 60.53 | at least 58 | `signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` |
+| input_noise_uv | ss, 125 C | 269.9 | 164.9 | | same run |
+| sndr_db | tt, 125 C | | 60.38 | | `... model --corner tt --at temp=125` |
+| input_noise_uv | tt, 125 C | | 176.9 | | same run |
+| sndr_db | ff, 125 C | | 60.32 | | `... model --corner ff` |
+| input_noise_uv | ff, 125 C | | 189.3 | | same run |
+| inl_lsb | tt, ss, ff at -40 C | | 0.152, 0.179, 0.154 | at most 2 | `... model --corner tt,ss,ff --at temp=-40` |
+| inl_lsb | tt, ss, ff at 125 C | | 0.176, 0.162, 0.157 | at most 2 | the three 125 C runs above |
+| gain_db | tt, ss, ff | | 83.90, 79.92, 78.01 | at least 66 | `... ota_gain --corner tt,ss,ff` |
+| error_mv | ss at -40 and 125 C | | 0.136, 0.094 | at most 0.6 | `... mdac_settle --corner ss --at temp=-40,125` |
+| pm_deg | tt, ss, ff | | 81.2, 79.9, 75.9 | at least 60 | `... ota_loop --corner tt,ss,ff` |
+| cm_pm_deg | tt, ss, ff | | 86.1, 89.6, 81.9 | at least 45 | same run |
+| booster_pm_deg | tt, ss, ff | | 62.7, 63.3, 63.5 | at least 45 | same run |
+| power_mw | tt | | 1.80 | at most 4 | `... convert --corner tt --samples 0` |
+| code_error_lsb | tt, ss, ff | | 0.044, 0.165, 0.059 | at most 1 | `... convert --corner X --samples 0` |
+| agreement_rms_lsb | tt, ss, ff | | 0.047, 0.130, 0.069 | at most 1 | same runs |
+
+The sampled noise at ff and 125 C is 243.8 uV (ota_noise), where ss gives 210.7 uV, so ff at 125 C
+keeps the least SNDR. The sinks are 61 % of the power there.
+
+The mdac stage is 68.21 um by 210.72 um, against 68.56 um by 195.16 um before, because the taller
+fingers of the tail, input and sink devices raise their rows.
