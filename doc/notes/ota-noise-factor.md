@@ -14,7 +14,7 @@ schematic and the extracted stage. The table is left in the run folder as noise_
 
     signoff sim signoff/gilt_radix.toml ota_noise --corner ss --at temp=125
 
-The run takes about 6 CPU-s. Both tables below are of the extracted stage at ss and 125 C, in uV
+The run takes about 8 CPU-s. Both tables below are of the extracted stage at ss and 125 C, in uV
 rms over 100 Hz to 100 GHz, both sides of the stage added. "Before" is the stage of commit bc2dd75.
 
 | group | thermal before | flicker before | total before | thermal after | flicker after | total after |
@@ -41,7 +41,7 @@ rms over 100 Hz to 100 GHz, both sides of the stage added. "Before" is the stage
 The boosters were the largest term, 56 % of the power, and not the sinks. A booster holds its fold
 node at vfref, so its input-referred noise appears on the fold node, and the fold-node capacitance
 turns it into current through the cascode up to the booster's crossing. Each booster ran on 5 uA
-with a W/L 4/2 mirror, whose gm was as large as that of its input pair.
+with a W/L 4/2 mirror, and the mirror gave more noise than the booster's inputs.
 
 ## What we changed
 - Booster tails carry 20 uA instead of 5 uA. The inputs are 16/0.5, so their gate area on the fold
