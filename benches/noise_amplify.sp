@@ -35,8 +35,10 @@ set num_threads=1
 op
 let residue = v(outp_a) - v(outn_a)
 echo "residue_v = $&residue"
-noise v(charge_b) vinp_src dec 20 100 100g
+* one summary point writes each generator's integrated noise, for the table by device group
+noise v(charge_b) vinp_src dec 20 100 100g 1
 echo "charge_noise_v = $&onoise_total"
+print all > noise_generators.txt
 noise v(outp_a, outn_a) vinp_src dec 20 100 100g
 echo "output_noise_v = $&onoise_total"
 .endc

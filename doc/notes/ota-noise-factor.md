@@ -7,8 +7,8 @@ of the extracted stage in its amplify phase integrated to 382.6 uV rms on the ch
 samples, where kT/C of the 0.97 pF array is 106 uV. With 270 uV of thermal noise referred to the
 input, SNDR at ss and 125 C was 59.34 dB (model bench, CI run of b421212), short of 60 dB.
 
-The ota_noise testbench repeats the model's amplify noise run as a plain deck and prints the
-integrated noise of every generator. gilt_radix/noise_table.py groups the generators by the role of
+The ota_noise testbench runs the model's own amplify noise deck (benches/noise_amplify.sp), which
+writes the integrated noise of every generator. gilt_radix/noise_table.py groups the generators by the role of
 each device, which it finds from the nets on the device's terminals, so the same table serves the
 schematic and the extracted stage. The table is left in the run folder as noise_table.md:
 
