@@ -48,6 +48,7 @@ subtracts.
 | zero_b, force_a, force_val | in, from the logic | act in p2 (force_val also in p1), through latches |
 | da | out, to the logic | decision of stage A, held from p1 falling for a period |
 | dbq | out, to the logic | decision of stage B, captured on p2 rising |
+| pd | in | power-down, active high, 1.8 V CMOS; asynchronous |
 
 The logic runs on p1 rising. A frame has 16 half periods (k = 0 to 15). Controls that act in a p2
 half period are written at the p1 rising edge just before it, and controls that act in p1 are
@@ -60,7 +61,7 @@ A -1, B +1, B -1) before normal frames start. A rising edge of cal_start asks fo
 
 One MDAC stage is drawn by a Python klayout.db script, `layout/mdac.py`, with the OTA and its
 CMFB switches at the bottom, the row of signal switches above them, and the capacitor array on top.
-The stage is 68.56 um by 195.16 um (13,381 um2). `make layout` writes `build/layout/mdac.gds`,
+The stage is 68.21 um by 210.72 um (14,373 um2). `make layout` writes `build/layout/mdac.gds`,
 which is not committed.
 
 ![MDAC stage](doc/mdac_layout.png)
@@ -98,14 +99,21 @@ Each sample adds the noise of the stage referred to its input, drawn from a seed
 a decision is +1 where the sample is above the comparator threshold. The calibration frames force
 the first decision of a stage with zero input, as the logic does.
 
-Every parameter comes from ngspice runs that the bench makes at its own corner
-(`gilt_radix/blocks.py`), on the extracted stage and the schematic comparator, bias and ctrl:
+Every parameter comes from ngspice runs that the bench makes itself at its own corner, in its own
+run folder, on the extracted stage and the schematic comparator, bias and ctrl. Each block run is
+a plain deck under `benches/`, which `gilt_radix/blocks.py` fills in with the corner's header at the
+temperature it needs, and each can be run alone with `signoff sim signoff/gilt_radix.toml DECK`:
 
-| Block run | What it gives |
-|---|---|
-| transfer: adc_core with forced decisions, vin stepped over the swing | gain, DAC step, offset and gain over the swing of each stage, the coupling into stage A, settling |
-| comparator: the successive-approximation offset deck | comparator threshold |
-| noise_sample and noise_amplify: .noise of the stage held in its sampling and its amplify configuration | kT/C and OTA noise, and the noise factor over plain kT/C |
+| Block run | Deck | What it gives |
+|---|---|---|
+| transfer: adc_core with forced decisions, vin stepped over the swing | transfer.sp | gain, DAC step, offset and gain over the swing of each stage, the coupling into stage A, settling |
+| comparator: the successive-approximation offset search | comp_offset.sp | comparator threshold |
+| .noise of the stage held in its sampling and its amplify configuration | noise_sample.sp, noise_amplify.sp, both on noise_stages.spice | kT/C and OTA noise, and the noise factor over plain kT/C |
+
+The input and forced-decision sources of transfer.sp are written by `python3 -m gilt_radix.blocks`
+from the points that the analysis reads, and a test holds the deck to them. The ota_noise bench runs
+noise_amplify.sp again and groups the noise of every device by its role in the stage
+(`gilt_radix/noise_table.py`, see the note on the OTA noise).
 
 ngspice has no periodic noise analysis, so the noise figures are estimates from .noise, and the
 bench prints that beside them. The model bench characterizes the blocks at 25 C and at the row's
@@ -164,6 +172,28 @@ The converter is trimmed once, at 25 C (`doc/trim.md`):
 measures from them and level records at TRIM_TEMP, and then plays them to the RTL in Icarus. The
 word read from the logic must equal the model's word, and every code under the trim pins must equal
 the product code. The INL rows are judged with exactly this word.
+
+## Power-down
+
+pd (active high) stops the converter while both 4 MHz clocks keep running. It may change at any
+time, because ctrl and the logic take it as it comes.
+
+| Block | In power-down |
+|---|---|
+| bias | vbp pulled to vdd and vbn to vss, the start-up's weak pull-up cut from its supply and its sense node grounded, the vtop follower's gate grounded, and the four current outputs pulled to vdd, so the OTAs and comparators carry no current |
+| ctrl | p1 and p2 enter through NAND gates with pd, so every phase output rests low and no latch clock or buffer switches; every switch is open except the feedback gates, and the DAC drivers are off |
+| comparator | no change: its clock rests low and its preamplifier has no tail current |
+| logic | starts no frame and holds valid low; the weight word, the trim and the measured word are kept; a frame or calibration frame that pd cuts is dropped, and a cut calibration starts again from A+ |
+
+When pd falls the start-up restarts the bias, and the logic starts frames again at the next frame
+boundary. The wake bench (`benches/wake.sp`, adc_core without the logic, its controls from sources)
+converts normal frames, holds pd high for 10.5 us and measures the supply current over the last
+5 us of power-down from the transient, and the time from pd falling until the bias current is within
+2 % and both stages' output common modes within 5 mV of their values before power-down. Its rows
+(pd_current at most 1 uA at tt, wake at most 10 us at every corner) are our own, in
+signoff/gilt_radix.toml. The wake_code bench (`make wake-code`, outside CI) runs adc_core with the
+logic under d_cosim through 11 us of power-down and compares the first code that the logic marks
+valid after pd falls with the last one before it. See the note on power-down.
 
 ## Results
 
@@ -266,8 +296,10 @@ in the design review notes. So are the crossing runs (`make crossings`).
 ## Use
 
 The sign-off tool `signoff` is needed. It is the project's sign-off, and only a run whose last line
-reads SIGNOFF PASS is signed off. `signoff/pending` lists what is not met yet, and a whole run ends
-with SIGNOFF OPEN while a row stands there. It is empty now: every binding row is met.
+reads SIGNOFF PASS is signed off. `signoff/pending` lists what is not met or not built yet, and a
+whole run ends with SIGNOFF OPEN while a row of it fails. Every binding row is met. The list now
+holds the blocks that are not drawn yet (comparator, bias, ctrl and the whole core), whose locked
+limits files no configuration includes yet, and the goal on the logic's area while it is missed.
 
 | Command | What it does |
 |---|---|
@@ -280,6 +312,8 @@ with SIGNOFF OPEN while a row stands there. It is empty now: every binding row i
 | `make check` | The test command: builds the RTL and the stage, runs `signoff run` whole on each configuration in `signoff/` side by side, then the pytest tests |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make threshold-shift` | Both comparator thresholds moved by +47 mV and by -47 mV, in patched copies of the project |
+| `make offset-readback` | The comparator offset search on known offsets of +30 mV and -30 mV placed in series with its input, in patched copies |
+| `make wake-code` | adc_core with the logic through 11 us of power-down at tt: the first valid code after it against the last one before it |
 | `make plots` | The layout picture and the datasheet's curves in `doc/`, the curves from the model runs of the last whole signoff run |
 | `.ci/run` | What CI runs: installs the pip packages, prints `signoff/pending`, then `make check` |
 
@@ -296,8 +330,8 @@ matplotlib, cocotb and pytest with pip.
 | `layout/` | The klayout.db script of the MDAC stage and its blocks, the finger merge and the picture script |
 | `rtl/` | The logic: sequencer, word engine, product code and the top gilt_radix_logic |
 | `flow/` | The stock OpenROAD flow's configuration, constraints and report script for the logic |
-| `benches/` | ngspice testbenches, the convert, model, ota_loop, logic_sim and logic_flow commands, the trim procedure, the datasheet curves and the crossing corners |
-| `gilt_radix/` | The error model and its block runs, the bit-true product code, radix iteration, code error, INL, DNL and SNDR, decision records, netlist splitting, loop gain and the flow's report reader |
+| `benches/` | ngspice testbenches (the model's block runs and the wake bench among them), the convert, model, ota_loop, wake_code, logic_sim and logic_flow commands, the trim procedure, the datasheet curves and the crossing corners |
+| `gilt_radix/` | The error model and the filling of its block decks, the bit-true product code, radix iteration, code error, INL, DNL and SNDR, decision records, netlist splitting, loop gain, the noise table by device group and the flow's report reader |
 | `signoff/` | The configurations, the locked limits and the pending list |
-| `tests/` | pytest tests, the cocotb bench and reset test of the logic in `tests/logic/`, the threshold-shift run, and the planted faults and test inputs in `tests/cases/` |
+| `tests/` | pytest tests, the cocotb bench and reset test of the logic in `tests/logic/`, the threshold-shift and offset read-back runs, and the planted faults and test inputs in `tests/cases/` |
 | `doc/` | The datasheet, the trim procedure, the design review table, the notes on design failures and the plots |
