@@ -31,8 +31,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.45
+# The detailed router starts from about 2,200 violations, mostly met1 shorts, at 30 % as at 35 %,
+# and each of its passes takes about 85 CPU-s, so the smaller die is kept. At 45 % it started from
+# 2,890 and still had over 900 after four passes (runs in doc/notes/logic-size.md).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
 # The setup slack is over 100 ns of the 250 ns period, so placement need not be timing-driven.
 export GPL_TIMING_DRIVEN = 0
 
@@ -43,6 +46,7 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 # ROUTING
 # These replace the stock detailed_route options, with one access point for each pin added.
+# With the stock access points pin access took 177 CPU-s against 58, each time it ran.
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_global_route.tcl
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
   -min_access_points 1

@@ -1,59 +1,71 @@
 # Size of the logic and the time of its flow
 
-## What was found
-The routed logic has about 13,300 standard cells and 114,000 um2 of cell area, more than eight
-times the drawn MDAC stage, and the flow reports 0.27 mW at tt against the 0.2 mW the plan
-allowed. Every figure of the logic's rows is met. The stock OpenROAD flow on it took 1,036 s wall
-and 4,107 CPU-s in the CI run of 637db15, the longest run of CI, and because the logic_flow bench
-is the last one signoff starts, CI took 33 minutes on 8 cores against the 30 it may take.
+## Design
+The 16 decision weights of a word change only when the word does, so the logic now prepares them
+once and each frame only adds or subtracts them.
 
-## Cause
-The word engine and the product code hold four parallel multipliers and a divider that makes four
-quotient bits a period (synthesised alone with Yosys and the typical Liberty: word engine
-63,900 um2, of which its two 26 x 24 multipliers are about 40,000; product code 35,000 um2, of
-which its two 26 x 16 multipliers are about 26,700; sequencer 2,600 um2). In the flow, two steps
-took most of the time: the routability-driven global placement, which iterated for about four
-minutes at 50 % utilisation and a placement density of 0.65, and the detailed router, which
-started from about 6,000 violations.
+- The word engine is one shift-and-add datapath: a chain weight, a 28-bit accumulator that also
+  holds the remainder of a division, a factor register that shifts out inverse-radix bits or
+  shifts in quotient bits, and a chain total. One 30-bit adder takes a term in the first cycle of
+  each chain index, a product bit in the others, and the roundings. The divider makes one
+  restoring step a cycle.
+- A new word is prepared into a second register set (scale chain, one division, weight chain) and
+  copied into use where a frame starts. Each weight is rounded to 2^-10 LSB and its register is
+  only as wide as the largest weight of any word, 211 bits a set. Inverse radices above 1/1.6 count
+  as 1/1.6 in the code weights, which bounds those widths.
+- The radix measurement runs the same chains with the 24-bit estimates.
+- Every register that changes rarely sits behind a clock gate (sky130_fd_sc_hd__dlclkp_1 in the
+  netlist, a latch model in simulation), so in normal frames only the sequencer and the running
+  sum are clocked.
+
+| Item | p1 periods |
+|---|---|
+| preparation of a new word | 508, in use from the next frame start |
+| radix and offset measurement after the last calibration frame | 8,923 |
+
+gilt_radix/product.py follows the RTL: code weights rounded to 2^-10 LSB (WEIGHT_BITS) and inverse
+radices limited to INVERSE_LIMIT in the scale, weight and offset chains. The measured word of a
+converter with radices inside (1.6, 2) is the same as before, so tests/cases/trim_tt.json keeps its
+word.
 
 ## What was tried
-1. Weights in registers (not kept). The product code held the 16 code weights of the word in use
-   in two rotating registers of 8 x 26 bits, written by the word engine during one whole frame
-   after each new word, and only added; its multipliers were gone. It passed the cocotb bench
-   (0 failures on every run), the trim bench and the planted logic fault, but a new word came into
-   use up to 32 periods after the change instead of 23. Through the flow, by hand on 8 threads at
-   35 % utilisation: 11,098 cells and 101,803 um2 against 13,562 and 115,757 for the kept logic
-   with the same settings, 10.8 against 10.9 minutes of flow, and 0.381 mW against 0.274 mW,
-   because the 416 added flip-flops clock every period and the vectorless estimate gives them its
-   default activity. The flow was no faster and the power rose, so the multipliers stay.
-2. Timing-driven placement off at 50 % (by hand, while a convert run shared the machine for half
-   of it): global placement still took 3.1 minutes, in its routability iterations, and detailed
-   routing 8.6 minutes; 76 CPU-minutes in all.
-3. 35 % utilisation, placement density 0.5 and timing-driven placement off (kept): global placement
-   49 s, detailed routing 5.4 minutes, the whole flow 10.9 minutes wall and 46 CPU-minutes by hand
-   on 8 threads, against about 68 CPU-minutes before; zero violations, setup slack 106.8 ns, hold
-   slack 0.103 ns. The die grows from 461 um to 551 um a side.
-4. In CI (fresh clone of 053ed18) the flow with these settings took 917 s wall and 3,813 CPU-s,
-   because it shares the machine with the convert runs for its first half. Global placement took
-   4.1 minutes there against 0.8 by hand. OpenMP's threads spin while they wait at a barrier, and
-   beside other processes the spinning takes the time. With eight busy loops beside it, global
-   placement took 4.3 minutes and 987 CPU-s as installed and 1.3 minutes and 61 CPU-s with
-   OMP_WAIT_POLICY=PASSIVE (by hand, to the end of placement). On an idle machine the whole flow
-   with waiting threads asleep took 9.1 minutes and 36 CPU-minutes.
+1. Shift-and-add at two bits a cycle with an adder for terms, one for products and one for the
+   divider, and full-width registers for radices down to 1. Yosys and ABC in the stock flow gave
+   44,700 um2 before placement (`make synth` of the flow by hand).
+2. One adder and one bit a cycle, widths for radices down to 1.6 (kept): 39,024 um2 after
+   synthesis, by hand the same way. The measurement takes 8,923 periods, within the 10,000 allowed.
+3. The stock flow at 45 % utilisation and a density of 0.6 (by hand on 2 cores): hold repair after
+   the clock tree put 373 endpoints right with buffers and raised the design area from 42,256 to
+   49,309 um2, and the detailed router started from 2,890 violations, mostly met1 shorts. It was
+   stopped in routing after 9 minutes. Most of the hold endpoints were the copy of the prepared
+   weights into use, where the two gated clocks have their own skew, and the trim pins into the
+   engine's word register.
+4. A hold exception on that copy (the prepared weights stand still for a period before a frame
+   start takes them) and a minimum input delay of 115 ns on the static and synchronised inputs,
+   which change in p2 like the decisions (kept): 3 hold buffers.
+5. 35 % and 0.5 with the stock clock buffers (run 1 below): 173 clock buffers of clkbuf_16 for the
+   27 gated clocks, 3,956 um2, and 47 uW of the 101 uW in normal frames.
+6. clkbuf_2 and clkbuf_4 for the tree, at 30 % and 0.45 (run 2 below).
 
-## Fix
-The flow settings of attempt 3 in flow/config.mk, and OMP_WAIT_POLICY=PASSIVE in flow/run.sh.
-The runs around the flow were also made to use the machine better:
-- The model bench runs its 25 C and row-temperature block runs side by side, and the convert run
-  starts its transistor run at once, beside the model's block runs, with a fixed word on the trim
-  pins instead of the model's word, which was known only after them.
-- `make check` lets signoff run twice as many runs at once as there are cores, so the flow starts
-  halfway through the simulations (488 s into the spec checks of 9565eb8 against 862 s in
-  4ff8f4c), and the project's own ngspice runs take a nice value of 10, so they give way to it.
-  The flow still took 1,020 s there, because the simulations share the cores' hyperthreads.
-- The block runs of one corner and temperature are made once in a signoff run and shared by the
-  model and convert runs that need them (gilt_radix/blocks.py), which leaves 9 of the 15 sets of
-  block runs.
+The code no longer multiplies in every period, but the area stays above the 30,000 um2 aimed at.
+The registers alone are 857 flip-flops and 20,278 um2 in run 1: two weight sets of 211 bits, the
+four calibration records (64), the estimates (48), the engine's word (44), the weight output (44),
+the engine datapath (110) and the sequencer. Tap cells add 1,847 um2.
 
-In CI on a fresh clone of cb6fff9 the flow started 414 s into the spec checks and took 882 s and
-2,953 CPU-s, and the whole of `.ci/run` took 1,462 s and 9,662 CPU-s on 8 cores.
+## Figures
+| Figure | Run 1 | Run 2 |
+|---|---|---|
+| cells (without fill and taps) | 4,556 | |
+| standard-cell area (um2) | 47,059 | |
+| power in normal frames (mW) | 0.101 | |
+| power in power-down, p1 running (mW) | 0.0884 | |
+| worst setup and hold slack, slow and fast, 5 % derate (ns) | 99.364, 0.100 | |
+| violations | 0 | |
+| flow, wall and CPU (s) | 509, 825 | |
+
+Run 1: `signoff sim signoff/gilt_radix.toml logic_flow --corner tt` on 2 cores, RTL of e730054 with
+35 % and 0.5. Run 2: the same on 1 core with the clock buffers and utilisation of 6. The power is
+report_power at tt, 25 C and 1.8 V with the switching activity of the routed netlist in Icarus on
+the kit's cell models (flow/power_bench.sv): 200 frames of random decisions once the measurement
+of a calibration at radices 1.81 and 1.79 is done, and 200 frames' time with pd high and p1
+running. Detailed routing took 557 of the 825 CPU-s of run 1.
