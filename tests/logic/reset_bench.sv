@@ -68,6 +68,8 @@ module reset_bench;
       if (edges == 200) use_trim = 1'b1;
       if (edges == 260) cal_start = 1'b1;
       if (edges == 300) cal_start = 1'b0;
+      if (edges == 330) pd = 1'b1;
+      if (edges == 380) pd = 1'b0;
       if (edges == 420) use_trim = 1'b0;
 
       // a second reset, asserted inside p1 and released in p2
