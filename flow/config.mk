@@ -33,7 +33,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # FLOORPLAN AND PLACEMENT
 # The detailed router starts from about 2,200 violations, mostly met1 shorts, at 30 % as at 35 %,
 # and each of its passes takes about 85 CPU-s, so the smaller die is kept. At 45 % it started from
-# 2,890 and still had over 900 after four passes (runs in doc/notes/logic-size.md).
+# 2,890 and still had over 900 in its fourth pass (runs in doc/notes/logic-size.md).
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.5
 # The setup slack is over 100 ns of the 250 ns period, so placement need not be timing-driven.
