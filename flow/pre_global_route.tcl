@@ -6,3 +6,11 @@ rename pin_access stock_pin_access
 proc pin_access {args} {
   stock_pin_access -min_access_points 1 {*}$args
 }
+
+# ANTENNAS
+# An antenna found after detailed routing gets a diode and a whole second detailed routing, about
+# 130 CPU-s here, so global routing repairs with a margin on the ratios.
+rename repair_antennas stock_repair_antennas
+proc repair_antennas {args} {
+  stock_repair_antennas -ratio_margin 20 {*}$args
+}

@@ -54,32 +54,38 @@ checked by the logic and trim benches.
    pass of the detailed router took about 85 CPU-s there as at 35 %, with a larger die.
 7. The stock pin access instead of one access point a pin, at 35 %: 177 CPU-s against 58 for each
    pin access, and a slower first routing pass. Stopped after 7 minutes and not kept.
-8. 35 % and 0.5 with the small clock buffers, and the sum held in power-down (kept, run 3).
+8. 35 % and 0.5 with the small clock buffers, and the sum held in power-down (kept, run 3). The
+   detailed router needed four passes, stubborn-tile passes and two more detailed routings after
+   antenna repair, 1,225 CPU-s in all for the flow.
+9. A 20 % margin on the antenna ratios when global routing repairs them (kept, run 4): six diodes
+   at global routing, one detailed routing after the antenna repair instead of two.
 
 The area stays above the 30,000 um2 aimed at. The flip-flops alone are 857 cells and 20,278 um2:
 two weight sets of 211 bits, the four calibration records (64), the estimates (48), the engine's
 word (44), the weight output (44), the engine datapath (110) and the sequencer. With the tap cells
 (1,769 um2) that leaves under 8,000 um2 for the adders, the read multiplexers of the weights, the
 clock tree and the control. The flow's CPU time also stays above the 600 s aimed at: detailed
-routing takes about 560 of it, in four full passes and a second routing after the antenna repair.
+routing takes about 560 of it in run 4, in four full passes and a second routing after the
+antenna repair.
 
 ## Figures
-| Figure | Run 1 | Run 2 | Run 3 |
-|---|---|---|---|
-| cells (without fill and taps) | 4,556 | 4,697 | 4,571 |
-| standard-cell area (um2) | 47,059 | 45,918 | 44,610 |
-| power in normal frames (mW) | 0.101 | 0.0787 | 0.0707 |
-| power in power-down, p1 running (mW) | 0.0884 | 0.0664 | 0.0473 |
-| worst setup slack, slow and fast (ns) | 99.364 | 99.111 | 99.373 |
-| worst hold slack, slow and fast (ns) | 0.100 | 0.100 | 0.096 |
-| violations | 0 | 0 | 0 |
-| flow wall time (s) | 509 | 846 | 817 |
-| flow CPU time (s) | 825 | 841 | 1,249 |
+| Figure | Run 1 | Run 2 | Run 3 | Run 4 |
+|---|---|---|---|---|
+| cells (without fill and taps) | 4,556 | 4,697 | 4,571 | 4,577 |
+| standard-cell area (um2) | 47,059 | 45,918 | 44,610 | 44,625 |
+| power in normal frames (mW) | 0.101 | 0.0787 | 0.0707 | 0.0708 |
+| power in power-down, p1 running (mW) | 0.0884 | 0.0664 | 0.0473 | 0.0474 |
+| worst setup slack, slow and fast (ns) | 99.364 | 99.111 | 99.373 | 99.340 |
+| worst hold slack, slow and fast (ns) | 0.100 | 0.100 | 0.096 | 0.114 |
+| violations | 0 | 0 | 0 | 0 |
+| flow wall time (s) | 509 | 846 | 717 | 565 |
+| flow CPU time (s) | 825 | 841 | 1,225 | 862 |
 
 Every run is `signoff sim signoff/gilt_radix.toml logic_flow --corner tt`, which prints these
 figures. Run 1: RTL of e730054, 35 % and 0.5, stock clock buffers, 2 cores. Run 2: the same RTL
-with the settings of item 6, 1 core. Run 3: RTL of 763151d and flow/config.mk as committed, 2 cores
-that a convert run and a logic bench shared for most of it, which took its CPU time up. The power is
+with the settings of item 6, 1 core. Run 3: RTL and flow/config.mk of 763151d, 2 cores; a first
+attempt that shared them with a convert run gave the same figures in 817 s and 1,249 CPU-s. Run 4:
+the same with the antenna margin of flow/pre_global_route.tcl, 2 cores. The power is
 report_power at tt, 25 C and 1.8 V with the switching activity of the routed netlist in Icarus on
 the kit's cell models (flow/power_bench.sv): 200 frames of random decisions once the measurement
 of a calibration at radices 1.81 and 1.79 is done, and 200 frames' time with pd high and p1
