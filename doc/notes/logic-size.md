@@ -59,6 +59,8 @@ checked by the logic and trim benches.
    antenna repair, 1,225 CPU-s in all for the flow.
 9. A 20 % margin on the antenna ratios when global routing repairs them (kept, run 4): six diodes
    at global routing, one detailed routing after the antenna repair instead of two.
+10. A 40 % margin (not kept): eleven diodes at global routing, still one detailed routing after the
+    antenna repair, and the router needed more passes, 1,116 CPU-s for the flow in 660 s on 2 cores.
 
 The area stays above the 30,000 um2 aimed at. The flip-flops alone are 857 cells and 20,278 um2:
 two weight sets of 211 bits, the four calibration records (64), the estimates (48), the engine's
