@@ -34,6 +34,15 @@ starts 33 periods after reset and a preparation takes 508. That run therefore ch
 sum and the weights that the RTL computes for its reset value, and the preparation by the engine is
 checked by the logic and trim benches.
 
+## Power-down
+pd passes two flip-flops. From the third p1 edge after it rises no frame starts, a frame in
+progress or not yet presented is dropped, valid stays low, and the word engine and the running sum
+stand still, so weight, cal_done and a prepared word are kept. The slots run on, so frames keep
+their grid of 8 periods. A calibration that pd cuts starts again from A+ after pd falls, and a
+measurement in progress resumes. The logic bench holds pd for 6 frames from inside a normal frame
+and for 4 frames from inside the calibration frames of a request, checks that valid stays low and
+weight is unchanged, and checks every code after it against the product code.
+
 ## What was tried
 1. Shift-and-add at two bits a cycle with separate adders for terms, products and the divider, and
    full-width registers for radices down to 1: 44,700 um2 after synthesis (`synth` of the stock
