@@ -160,6 +160,80 @@ run.
      - The start-up device xn_kick is left out of a copy as a planted circuit fault.
      - The fault no_startup (CI, faults of signoff/gilt_radix.toml).
 
+The signed-off converter and the plan's work beyond the specification (a quieter OTA, a smaller
+logic, power-down, background tracking, the rest of the core drawn, the CPU budget) were reviewed
+again in the same way. Each finding below was shown with a worked case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 28 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and its state
+   * - 18
+     - serious
+     - The model and convert benches read block runs that another bench of the same signoff run
+       had made, from a shared folder with file locks. A patch that changes the analysis of a
+       block run was then judged on runs that the unpatched code made, and a bench's figure no
+       longer came from its own simulations.
+     - Each bench makes every simulation it reads in its own run folder. The block decks are plain
+       decks under benches/ (transfer, noise_amplify, noise_sample with their shared stage
+       fragment, and comp_offset), which gilt_radix/blocks.py fills in with the corner's header.
+     - No shared folder, key or lock is left in the benches. The CPU cost is in the README's
+       run-time table. State: see `Runs for these tables`_.
+   * - 19
+     - moderate
+     - comp_offset's search reached only plus and minus 20.4 mV, inside the 25 mV limit, so a
+       sample past 20.4 mV voided its run instead of being measured.
+     - The search starts with a step of 20.48 mV and makes 10 decisions: it reaches plus and
+       minus 40.9 mV with a last step of 0.08 mV.
+     - comparator_offset (CI). Known offsets of +30 mV and -30 mV placed in series with the
+       comparator's input in patched copies of the bench (``make offset-readback``).
+       State: see `Runs for these tables`_.
+   * - 20
+     - serious
+     - Skip-and-fill costs SNDR: a linear fill of a 10 kHz tone at N = 64 takes SNDR at ss and
+       125 C from 59.3 to 56.7 dB, below the 58 dB row.
+     - Highest tone 50 kHz, a 6-tap fill at N = 256.
+     - The model's SNDR and SFDR with tracking on, and a test of the fill on a known sine.
+       State: not run yet, tracking is later work.
+   * - 21
+     - serious
+     - Power-down rising inside a calibration frame of the tracker sticks the back end, and the
+       running mean moves the offset by about 4 LSB for tens of milliseconds.
+     - The means freeze in power-down and reset, the frame in flight is dropped and repeated, and
+       no calibration frame is taken for 8 frames after pd falls or reset ends.
+     - The cocotb bench with pd rising inside a tracker calibration frame. State: not run yet,
+       tracking is later work. The foreground calibration already drops a forced frame that pd
+       cuts and starts the calibration again (logic_sim, CI).
+   * - 22
+     - serious
+     - With the clocks running in power-down, ctrl's phase buffers switch about 0.6 pF at 4 MHz
+       (about 4.3 uA), a start-up held off through its sense node draws 0.3 to 1 uA, and the logic
+       is still clocked, so the 1 uA target fails.
+     - ctrl gates p1 and p2 at its input gates with pd. The start-up's weak pull-up loses its
+       supply. The logic's power in power-down comes from the flow with a power-down activity.
+     - pd_current from the wake bench's transient with both clocks running (CI), and the logic's
+       power-down power from logic_flow (CI). State: see `Runs for these tables`_.
+   * - 23
+     - serious
+     - CI used 8,880 CPU-s in 22.6 minutes, so 25 minutes left about 1,150 CPU-s, while the new
+       runs add at least 3,600.
+     - A CPU line for each new run, the flow made cheaper by the smaller logic, the longest
+       configurations first.
+     - Each bench's CPU time and CI's wall time on a fresh clone, in the README.
+       State: see `Runs for these tables`_.
+   * - 24
+     - moderate
+     - The sinks and CMFB sinks carry only 27 % of the stage's noise power, so removing all of it
+       leaves 326 uV against the 262 uV needed, and the sinks have little headroom at ff.
+     - Levers chosen from a .noise table of the stage by device group at ss and 125 C.
+     - The ota_noise table in the note on the OTA noise, then ota_gain at ff, ota_loop,
+       mdac_settle and sndr after the change (CI). State: see `Runs for these tables`_.
+
 Runs for these tables
 ---------------------
 

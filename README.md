@@ -136,28 +136,52 @@ The logic is synthesisable SystemVerilog in `rtl/`: the frame sequencer, the wor
 measurement and the preparation of each new word) and the product code, under the top
 `gilt_radix_logic`. It runs on p1 rising.
 
+The 16 decision weights of a word change only when the word does, so the word engine prepares them
+once and each frame only adds or subtracts them. The engine is one shift-and-add datapath with a
+single 30-bit adder: it multiplies one bit a period and its restoring divider makes one quotient bit
+a period. A new word (trim applied, use_trim changed, measurement done) is prepared into a second
+register set, each weight rounded to 2^-10 LSB, and copied into use where a frame starts, so no code
+mixes two words. Inverse radices above 1/1.6 count as 1/1.6 in the weights, which bounds the
+register widths (211 bits a set). Registers that change rarely sit behind clock gates, so in normal
+frames only the sequencer and the running sum are clocked.
+
 | Item | p1 periods |
 |---|---|
-| preparation of a new word (trim applied, use_trim changed, measurement done) | 15, in use from the next frame start |
-| radix and offset measurement after the last calibration frame | 373 |
+| preparation of a new word | 508, in use from the next frame start |
+| radix and offset measurement after the last calibration frame | 8,923 |
 | code latency | the code comes with the frame's record, at slot 1 of the next frame |
 
 The measurement iterates the two radices from 1.8 for 12 passes in fixed point (Q0.24 inverses),
-rounds them to the 16-bit fields of the weight word and measures the offset with them.
+rounds them to the 16-bit fields of the weight word and measures the offset with them, on the same
+engine. A word change takes the engine first, and the measurement then repeats its current step.
 `gilt_radix/product.py` is the bit-true Python of the same arithmetic, and every code that the
-project reports is computed with it. The cocotb bench (`tests/logic/`, run by the logic_sim bench)
-drives the RTL with decisions from the error model on six parameter sets (stage gains 1.78 to 1.82,
-DAC steps within 1 %, offsets of 15 mV, comparator thresholds of 25 mV) and a run of random
-decisions and trim words, and checks the weight word and every code against the product code. It
-also checks that a forced frame samples vcm at k = 0. A reset test in Icarus counts outputs that are
-unknown after reset. In the convert run the logic runs whole under d_cosim with a fixed word on its
-trim pins (radices 1.802 and 1.797, offset +0.75 LSB, so that every field reaches the codes), and
-the bench fails if one of its codes differs from the product code of its record under that word.
-The word is fixed so that the transistor run starts at once, beside the model's block runs, rather
-than after them.
+project reports is computed with it.
+
+pd passes two flip-flops and acts from the third p1 edge. While it is high no frame starts, a frame
+not yet presented is dropped, valid stays low, and the engine and the running sum stand still, so
+the weight word, cal_done and a prepared word are kept. The frame slots keep counting. A
+calibration that pd cuts starts again from A+ once pd falls.
+
+The cocotb bench (`tests/logic/`, run by the logic_sim bench) drives the RTL with decisions from the
+error model on six parameter sets (stage gains 1.78 to 1.82, DAC steps within 1 %, offsets of 15 mV,
+comparator thresholds of 25 mV), a run of random decisions and trim words, and pd pulses inside
+normal and calibration frames, and checks the weight word and every code against the product code.
+It also checks that a forced frame samples vcm at k = 0. A reset test in Icarus, with a pd pulse,
+counts outputs that are unknown after reset. In the convert run the logic runs whole under d_cosim
+with a fixed word on its trim pins (radices 1.802 and 1.797, offset +0.75 LSB, so that every field
+reaches the codes), and the bench fails if one of its codes differs from the product code of its
+record under that word. The word is fixed so that the transistor run starts at once, beside the
+model's block runs. The first level frame starts 33 periods after reset, before a preparation could
+end, so the convert run's top gives the logic that word as its reset word (the RESET_WORD parameter,
+whose weights are computed at elaboration). The preparation by the engine is checked by the cocotb
+and trim benches. A part reset with use_trim high uses the nominal word for its first 64 frames.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd) on the logic
-with the slow and fast corners and a 5 % derate, and the logic_flow bench reads its reports.
+with the slow and fast corners and a 5 % derate, and the logic_flow bench reads its reports. The
+logic's power is report_power at tt with the switching activity of the routed netlist simulated in
+Icarus on the kit's cell models (`flow/power_bench.sv`): 200 frames of random decisions after a
+calibration and its measurement, and 200 frames' time with pd high and p1 running. That bench also
+checks the routed netlist's measured word against the product code.
 
 ## Production trim
 

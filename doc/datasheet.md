@@ -51,6 +51,7 @@ measured weight word is then held on the trim pins at every temperature.
 | weight[43:0] | out | the measured weight word |
 | cal_done | out | asserted while weight holds a finished measurement |
 | record[15:0], record_kind[2:0] | out | decisions d1 to d16 of the frame and its kind, for test |
+| pd | in | power-down, active high, asynchronous; to adc_core and the logic alike |
 
 The weight and trim words have the same layout. Until the first measurement the weight register
 holds the nominal word 0x8e398e39000 (both radices 1.8, no offset).
@@ -72,9 +73,14 @@ the frame.
 - Every reset and every rising edge of cal_start runs four calibration frames (stage A forced to +1
   and -1, then stage B forced to +1 and -1) before normal frames resume. A request takes effect
   from the frame after next.
-- The measurement of the weight word takes 373 p1 periods after the last calibration frame, after
-  which cal_done is asserted. A new word, measured or applied on the pins, is prepared in 15 p1
-  periods and goes into use at the next frame start, so no code mixes two words.
+- The measurement of the weight word takes 8,923 p1 periods (2.2 ms) after the last calibration
+  frame, after which cal_done is asserted. A new word, measured or applied on the pins, is prepared
+  in 508 p1 periods (127 us) and goes into use at the next frame start, so no code mixes two words.
+  Until then the codes use the word in use before it: after a reset, the nominal word, so a part
+  reset with use_trim high codes with the nominal word for its first 64 frames.
+- pd acts from the third p1 rising edge after it rises or falls. While it is high no frame starts,
+  valid stays low and the weight word, the trim and cal_done are kept. A frame that pd cuts is
+  dropped, and a calibration that it cuts starts again from its first frame.
 - Controls that act in a p1 half period pass a latch in ctrl that is transparent in p2, and those
   that act in p2 one transparent in p1, so no control changes while its phase is high.
 
