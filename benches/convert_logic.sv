@@ -1,4 +1,4 @@
-// Convert-run top: the logic with its trim word fixed and only the pins the bench reads.
+// Transistor-run top: the logic with its trim word fixed and only the pins the benches drive or read.
 `timescale 1ns / 1ns
 
 module convert_logic #(
@@ -6,6 +6,7 @@ module convert_logic #(
 ) (
     input  logic        p1,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        cal_start,
     input  logic        da,
     input  logic        dbq,
@@ -27,7 +28,7 @@ module convert_logic #(
   // The word on the trim pins is also the word in use after reset. Preparing it takes 508
   // periods, and the first level frame starts 33 periods after reset.
   gilt_radix_logic #(.RESET_WORD(TRIM)) logic_core (
-      .p1, .rst_n, .pd(1'b0), .cal_start, .da, .dbq, .trim(TRIM), .use_trim(1'b1),
+      .p1, .rst_n, .pd, .cal_start, .da, .dbq, .trim(TRIM), .use_trim(1'b1),
       .sel_in, .zero_a, .zero_b, .force_a, .force_b, .force_val,
       .weight, .cal_done, .code, .valid, .record, .record_kind
   );

@@ -1,31 +1,14 @@
-import glob
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from gilt_radix import blocks, product, records  # noqa: E402
+from convert import TRIM_WORD, BenchError, compile_logic  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOGIC_TOP = os.path.join(ROOT, "benches", "wake_logic.sv")
-TRIM_WORD = product.word_from(1.802, 1.797, 0.75)    # as in the convert run
 PD_RISE_PS = 15_300_000
 PD_FALL_PS = 26_300_000
 STEP_LIMIT_LSB = 1.0
-
-
-class BenchError(Exception):
-    pass
-
-
-def compile_logic(folder):
-    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [LOGIC_TOP]
-    command = ["iverilog", "-g2012", "-s", "wake_logic", f"-Pwake_logic.TRIM=44'h{TRIM_WORD:011x}",
-               "-o", os.path.join(folder, "wake_logic")] + sources
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
 def around_power_down(frames):
@@ -42,7 +25,7 @@ def around_power_down(frames):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    compile_logic(folder)
+    compile_logic(folder, TRIM_WORD)
     process, output = blocks.start(folder, blocks.bench_deck("wake_code", header, netlist))
     blocks.finish(folder, process, output)
     with open(os.path.join(folder, "decisions.vcd")) as dump:

@@ -38,14 +38,15 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b
 * LOGIC
 * The logic runs in Icarus, with the word on its trim pins in use from reset.
 vrst_src rst_a 0 pwl(0 0 180n 0 180.5n {vdd})
-ain [p1 rst_a pd da dbq] [d_p1 d_rst d_pd d_da d_dbq] to_logic
+vcal_src cal_a 0 0
+ain [p1 rst_a pd cal_a da dbq] [d_p1 d_rst d_pd d_cal d_da d_dbq] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-alogic [d_p1 d_rst d_pd d_da d_dbq]
+alogic [d_p1 d_rst d_pd d_cal d_da d_dbq]
 + [d_sel d_zero_a d_zero_b d_force_a d_force_b d_force_val
 +  code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 +  dec15 dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0
 +  kind2 kind1 kind0] logic
-.model logic d_cosim simulation="ivlng" sim_args=["wake_logic"] delay=100p
+.model logic d_cosim simulation="ivlng" sim_args=["convert_logic"] delay=100p
 aout [d_sel d_zero_a d_zero_b d_force_a d_force_b d_force_val]
 + [sel_in zero_a zero_b force_a force_b force_val] to_ctrl
 .model to_ctrl dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n)

@@ -237,99 +237,117 @@ again in the same way. Each finding below was shown with a worked case.
 Runs for these tables
 ---------------------
 
-Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit cb6fff9. In them the
+Figures marked CI are from the run of ``.ci/run`` on a fresh clone of commit 44ba81f. In them the
 MDAC stages are extracted (fingers merged, see the README), and the comparators, the bias and ctrl
 are schematics with junction areas and estimated wire loads. Model figures come from the error
 model with its parameters from ngspice runs at the same corner. Every command runs from the
 project's root.
 
-* Finding 1. CI: worst code errors of 0.1028, 0.0361 and 0.1032 LSB on the three tt mismatch
+* Finding 1. CI: worst code errors of 0.0575, 0.1065 and 0.0492 LSB on the three tt mismatch
   samples (limit 1 LSB). ``make threshold-shift`` moved both comparator thresholds by +47 mV and
   then by -47 mV in patched copies of commit 6dcebd8, at tt with the extracted stages. The codes
   stayed within 0.134 LSB and 0.102 LSB of their best-fit lines, with radices of 1.8005 and
-  1.8003, and of 1.8003 and 1.8003 (0.029 and 0.021 LSB on the first converter's schematic).
+  1.8003, and of 1.8003 and 1.8003 (0.029 and 0.021 LSB on the first converter's schematic). It was
+  not run again on the quieter OTA.
 * Finding 3. ``signoff sim signoff/gilt_radix.toml gate_conductance --corner ss`` (schematic) swept
   each signal gate over 0.30 to 0.90 V at 1.62 V and -40 C. The insampler, which is both the
   sampling gate of C_S or C_F and the feedback gate, has at most 5.54 kOhm. Two of them in parallel
   serve the 0.97 pF of a side, so the sampling path is 2.8 kOhm against its 3 kOhm budget, and the
   feedback gate is 5.54 kOhm against 9 kOhm. The comparator's own input gate has at most 157 kOhm
   into at most 53 fF, a time constant of 8 ns in a 115 ns phase. CI: ota_loop gives the stage loop
-  85.79 degrees at ss and -40 C as the worst of the plus and minus full-scale and mid-scale residue
-  (74.76 at ff, 81.58 at tt), and mdac_settle at ss stays 0.0608 mV from its final value at -40 C.
-* Finding 4. See finding 11.
-* Finding 5. CI: ``mdac_settle`` at ss gave 0.0608 mV at -40 C and 0.0598 mV at 125 C, 100 ns into
+  79.92 degrees at ss and -40 C as the worst of the plus and minus full-scale and mid-scale residue
+  (75.90 at ff, 81.20 at tt), and mdac_settle at ss stays 0.136 mV from its final value at -40 C.
+* Finding 4. See finding 11 and finding 23.
+* Finding 5. CI: ``mdac_settle`` at ss gave 0.136 mV at -40 C and 0.0935 mV at 125 C, 100 ns into
   the amplify phase (limit 0.6 mV). The largest step that the loop can make is a residue of
   -0.27 V followed by one of +0.57 V: with a gain of 1.8 and a DAC step of 0.512 V no sequence puts
   a larger residue of opposite sign two half periods before a full-scale one, and the bench forces
-  exactly that sequence in both signs.
-* Finding 6. CI: SNDR of 59.34 dB at ss and 125 C on the model (limit 58 dB). The noise figures are
-  estimates from .noise of the extracted stage: kT/C of 106 uV, 383 uV sampled from the other
-  stage's amplify phase, a noise factor of 12.9 where the plan took 3.7, and 270 uV of thermal noise
-  referred to the input. Without noise the model gives 61.40 dB, so the distortion is far below the
-  240 uV that the plan allowed. The stretch row of 60 dB is missed (see the note on the OTA noise
-  factor).
-* Finding 7. CI: 1.72 mW for adc_core at tt. The logic_flow bench reports 0.274 mW for the
-  logic at tt from report_power on the routed design (a vectorless estimate), and the datasheet
-  adds the two with their sources.
-* Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.7999
-  to 1.8008 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated the
-  back end and given radices far from 1.8. CI: logic_sim counts no failure, among its checks that
-  zero_a is on and sel_in off during k = 0 of every forced frame, the first one after a request
-  and one that arrives during a measurement included.
+  exactly that sequence in both signs. The quieter OTA settles more slowly after that step than the
+  first one did (0.061 mV), see the note on settling after slewing.
+* Finding 6. CI: SNDR of 60.53 dB at ss and 125 C on the model (limit 58 dB, stretch 60 dB). The
+  noise figures are estimates from .noise of the extracted stage: kT/C of 106 uV, 211 uV sampled
+  from the other stage's amplify phase, a noise factor of 3.9, and 165 uV of thermal noise referred
+  to the input. Without noise the model gives 61.43 dB. See finding 24.
+* Finding 7. CI: 1.80 mW for adc_core at tt. The logic_flow bench reports 0.0708 mW for the logic at
+  tt from report_power on the routed design with the switching activity of 200 simulated frames,
+  and the datasheet adds the two with their sources.
+* Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.8004
+  to 1.8010 at tt, ss and ff. A frame that sampled vin instead of vcm would have saturated the back
+  end and given radices far from 1.8. CI: logic_sim counts no failure, among its checks that zero_a
+  is on and sel_in off during k = 0 of every forced frame, the first one after a request, one that
+  arrives during a measurement and one after a power-down included.
 * Finding 9. ``python3 -m pytest tests`` covers the code mapping. An ideal ramp of 16,384 steps
   fills all 1024 codes with DNL and INL below 0.15 LSB.
-* Finding 10. CI: the offsets measured by the calibration are -1.25, -8.75 and -0.75 LSB on the
-  three tt samples, and every run codes -0.59 V as 8 and +0.59 V as 1015 after removal. The
-  sample that coded -0.59 V as 0 in the first converter now codes it as 8.
-* Finding 11. One convert run at tt took 349 to 465 CPU-s with the extracted stage and fingers
-  merged, the higher figure beside five other simulations (761 CPU-s on Magic's netlist). With the
-  whole logic and the model's block runs in it, a run at tt took 494 CPU-s, once the logic's ports
-  that the run does not read were left out of d_cosim (see the note on the convert run time with
-  the whole logic). CI of commit cb6fff9 took 1,462 s on 8 cores and 9,662 CPU-s, which makes at
-  least 81 minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit
-  (commit 11d66f9 took 2,207 s with ``taskset -c 0,1``). The flow of the logic runs last and sets
-  the end of the run (see the README and the note on the size of the logic).
-* Finding 12. CI: model_agreement of 0.0984, 0.0512 and 0.1101 LSB RMS at tt, ss and ff, both
+* Finding 10. CI: the offsets measured by the calibration are +3.75, -2.50 and +0.75 LSB on the
+  three tt samples, and every run codes -0.59 V as 8 and +0.59 V as 1015 after removal.
+* Finding 11. CI of commit 44ba81f took 972 s on 8 cores and 6,776 CPU-s, which makes at least 57
+  minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit (commit
+  11d66f9 took 2,207 s with ``taskset -c 0,1``). One nominal convert run at tt with its model block
+  runs takes about 430 CPU-s (README, run time).
+* Finding 12. CI: model_agreement of 0.0903, 0.0831 and 0.1646 LSB RMS at tt, ss and ff, both
   sides decoded with the nominal radix and without offset removal or line fit. The model's radices
-  are within 0.0005 of the transistors' and its offsets agree (0 LSB on both sides). At the nominal
-  corners the converter stays within 0.0008 of radix 1.8, so this figure is small for any model that
-  gets the radix within about 0.001. The planted fault ota_current shows that the model follows a
-  circuit slip. Run by hand on a patched copy (``signoff sim`` of the model bench at ss and 125 C),
-  three times the OTA current put the stage A radix at 1.743 and SNDR at 40.03 dB, and the fault
-  fails the sndr row in CI. With twice the current the model gave 58.49 dB, which the row does not
-  catch, so the planted fault uses three.
-* Finding 13. CI: ota_phase_margin 81.58 / 85.79 / 74.76, cmfb_phase_margin 80.42 / 86.59 /
-  74.32 and booster_phase_margin 59.09 / 58.92 / 59.45 degrees at tt / ss / ff on the extracted
+  are within 0.0006 of the transistors' and its offsets agree at every corner (0, 0 and -0.25 LSB).
+  At the nominal corners the converter stays within 0.001 of radix 1.8, so this figure is small for
+  any model that gets the radix within about 0.001. The planted fault ota_current shows that the
+  model follows a circuit slip: three times the OTA current fails the sndr row with 36.80 dB in CI.
+* Finding 13. CI: ota_phase_margin 81.20 / 79.92 / 75.90, cmfb_phase_margin 86.13 / 89.62 /
+  81.91 and booster_phase_margin 62.68 / 63.31 / 63.48 degrees at tt / ss / ff on the extracted
   stage. The first runs on the schematic found the boosters at 22.9 to 47.5 degrees (see the note
-  on booster phase margin). The bench's known answer is 51.90 degrees on a test loop of 51.90
-  degrees by hand.
+  on booster phase margin), and the first cut of the quieter OTA at 15 degrees (see the note on the
+  booster current and its margin). The bench's known answer is 51.90 degrees on a test loop of
+  51.90 degrees by hand.
 * Finding 14. CI: model_agreement is judged on the nominal runs at tt, ss and ff. The three
   mismatch samples of the convert run print no agreement. Every convert run holds the same fixed
   word on the trim pins (radices 1.802 and 1.797, offset +0.75 LSB), with every logic code equal to
   the product code.
 * Finding 15. CI: the product code tests carry the 12-bit offset in both signs, and logic_sim runs
   two parameter sets with use_trim high from reset and every set with a trim word unlike the
-  measured one, with no failure. ``make trim``, run outside CI on the tree that became commit
-  402db2f, at tt and 125 C read the word 0x8e2e8e35000 from the
-  logic after the model's 25 C frames, equal to the model's own, and all 64 codes under the trim
-  pins equalled the product code.
+  measured one, with no failure. ``make trim`` at tt and 125 C, run outside CI on the small logic,
+  read the logic's word after the model's 25 C frames equal to the model's own, and every code under
+  the trim pins equalled the product code (see the trim procedure).
 * Finding 16. CI: the planted layout fault (via stacks on the OTA's inputs started a level high)
   fails LVS with the top plates unmatched, and the faults check of signoff/mdac.toml passes.
-* Finding 17. CI: the planted circuit fault no_startup fails bias_startup. Run by hand on a patched
-  copy it gave start_us = 999.01 at tt and ss and 21.38 at ff.
+* Finding 17. CI: the planted circuit fault no_startup fails bias_startup with 999.01 us at tt and
+  ss and 21.68 us at ff.
+* Finding 18. The benches hold no shared folder, key or lock: ``grep -rE 'blocks_shared|fcntl|flock'
+  gilt_radix benches`` finds nothing. The model bench's own block runs at ss and 125 C, from the
+  new plain decks, gave the figures of the CI run of cb6fff9 again (sndr 59.34 dB, INL 0.181 LSB,
+  sampled noise 383 uV; ``signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125`` on
+  the stage before the quieter OTA). In CI the block runs take 125 to 151 CPU-s at one temperature, and the
+  six sets that are no longer shared cost about 800 CPU-s (README, run time).
+* Finding 19. CI: comparator_offset of -4.06 / +4.06, -2.88 / +2.83 and -7.67 / +7.88 mV at tt /
+  ss / ff, with the search spanning plus and minus 40.9 mV. ``make offset-readback`` at tt on the
+  nominal comparator (schematic) read -0.0021 mV without a source, +30.0040 mV with +30 mV in
+  series and -29.9830 mV with -30 mV, so both known offsets came back within 0.02 mV of the known
+  value after the comparator's own offset (limit of the run 0.2 mV).
+* Finding 20. Not run: background tracking is later work.
+* Finding 21. Not run: background tracking is later work. The foreground calibration drops a
+  forced frame that pd cuts and starts the calibration again from A+ (logic_sim, CI, and the note
+  on calibration lost to power-down).
+* Finding 22. CI: pd_current of 0.0207 uA at tt (0.0094 uA at ss, 11.5 uA at ff and 125 C, nearly
+  all of it leakage of ctrl's short gates), from the transient with both clocks running, and a
+  wake-up of 0.569 / 0.694 / 0.569 us at tt / ss / ff. The logic draws 0.0474 mW with pd high and
+  p1 running, from report_power with the activity of a power-down simulation (logic_flow, CI); its
+  clock tree and sequencer keep running. The wake_code bench (outside CI, tt) put the first valid
+  code 4.2 us after pd fell, with the same code and code value as before power-down.
+* Finding 23. CI of commit 44ba81f: 972 s wall and 6,776 CPU-s on 8 cores, against 1,356 s and
+  8,880 CPU-s before. The README's run-time table gives each bench's CPU time.
+* Finding 24. The note on the OTA noise has the table by device group at ss and 125 C before and
+  after the change (``signoff sim signoff/gilt_radix.toml ota_noise --corner ss --at temp=125``).
+  The boosters were 56 % of the noise power, the sinks and CMFB sinks 31 %. After the change, CI:
+  ota_dc_gain 78.01 dB at ff, ota_loop as in finding 13, mdac_settle as in finding 5, sndr
+  60.53 dB at ss and 125 C.
 
-Every finding now has its run. The crossings below were run before the model and the logic were
-added and were not run again.
+Every finding but 20 and 21 has its run.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the crossings of the ranges with
-``make crossings`` (corners in benches/crossings.toml). The MDAC benches and convert ran with the
-extracted stage of commit 11d66f9 (fingers merged), whose OTA and switch row were wired by a router
-before their routes were written out explicitly, bias_startup and comp_offset on the schematic. comp_offset ran on
-the nominal comparator only. mdac_settle takes its row's temperatures, -40 and 125 C, at each crossing's process, supply and
-passives.
+Each block's shortest bench was run once, outside CI, at the crossings of the ranges (corners in
+benches/crossings.toml), with the commands of ``make crossings`` run one at a time on the quieter
+OTA's extracted stage (fingers merged), bias_startup and comp_offset on the schematic before
+power-down was added. comp_offset ran on the nominal comparator only. mdac_settle takes its row's
+temperatures, -40 and 125 C, at each crossing's process, supply and passives.
 
 .. list-table::
    :header-rows: 1
@@ -339,44 +357,39 @@ passives.
      - mdac_settle at -40 / 125 C (mV)
      - ota_loop stage / CM / booster (deg)
      - bias_startup (us)
-     - comp_offset, nominal (mV)
-     - convert code error (LSB) / power (mW)
+     - convert code error / agreement (LSB) / power (mW)
    * - ss_hot: ss, 1.62 V, 125 C, passives high
-     - 72.14
-     - 0.0456 / 0.0448
-     - 83.02 / 81.34 / 61.29
+     - 79.69
+     - 0.136 / 0.094
+     - 84.23 / 87.32 / 65.03
      - 0.0044
-     - 0.0065
-     - 0.0649 / 1.61
+     - 0.078 / 0.066 / 1.69
    * - ff_hot_low: ff, 1.62 V, 125 C, passives low
-     - 69.51
-     - 0.0626 / 0.0655
-     - 75.14 / 75.21 / 59.59
+     - 76.78
+     - 0.088 / 0.088
+     - 76.57 / 82.68 / 63.74
      - 0
-     - 0.0065
-     - 0.0337 / 2.36
+     - 0.122 / 0.145 / 2.49
    * - ff_cold_high: ff, 1.98 V, -40 C, passives low
-     - 78.80
-     - 0.0626 / 0.0652
-     - 79.86 / 81.20 / 57.07
+     - 85.15
+     - 0.084 / 0.086
+     - 78.14 / 85.71 / 61.29
      - 0.0068
-     - 0.0065
-     - 0.1995 / 1.98
+     - 0.055 / 0.091 / 2.06
    * - ss_passives_low: ss, 1.62 V, -40 C, passives low
-     - 76.02
-     - 0.0626 / 0.0742
-     - 78.94 / 81.82 / 57.40
+     - 80.13
+     - 0.116 / 0.113
+     - 73.68 / 86.92 / 61.34
      - 0.0028
-     - 0.0065
-     - 0.125 / 1.50
+     - 0.085 / 0.077 / 1.55
    * - ff_passives_high: ff, 1.98 V, 125 C, passives high
-     - 72.58
-     - 0.0458 / 0.0478
-     - 82.92 / 80.35 / 61.28
+     - 78.27
+     - 0.062 / 0.063
+     - 82.50 / 85.58 / 64.93
      - 0.0073
-     - 0.0065
-     - 0.0493 / 2.09
+     - 0.045 / 0.036 / 2.21
 
-Every block works and meets its row at every crossing, and ctrl, which has no bench of its own,
-works in every convert run. The least margins are the OTA gain of 69.51 dB at ff, 125 C and
-1.62 V and the booster margin of 57.07 degrees at ff, -40 C and 1.98 V. No case was added as a row.
+comp_offset of the nominal comparator lies between -0.021 and +0.023 mV at these crossings. Every
+block works and meets its row at every crossing, and ctrl, which has no bench of its own, works in
+every convert run. The least margins are the OTA gain of 76.78 dB at ff, 125 C and 1.62 V and the
+booster margin of 61.29 degrees at ff, -40 C and 1.98 V. No case was added as a row.

@@ -102,7 +102,8 @@ the first decision of a stage with zero input, as the logic does.
 Every parameter comes from ngspice runs that the bench makes itself at its own corner, in its own
 run folder, on the extracted stage and the schematic comparator, bias and ctrl. Each block run is
 a plain deck under `benches/`, which `gilt_radix/blocks.py` fills in with the corner's header at the
-temperature it needs, and each can be run alone with `signoff sim signoff/gilt_radix.toml DECK`:
+temperature it needs, and each can be run alone with `signoff sim signoff/gilt_radix.toml NAME`,
+NAME being the deck's name:
 
 | Block run | Deck | What it gives |
 |---|---|---|
@@ -169,8 +170,8 @@ normal and calibration frames, and checks the weight word and every code against
 It also checks that a forced frame samples vcm at k = 0. A reset test in Icarus, with a pd pulse,
 counts outputs that are unknown after reset. In the convert run the logic runs whole under d_cosim
 with a fixed word on its trim pins (radices 1.802 and 1.797, offset +0.75 LSB, so that every field
-reaches the codes), and the bench fails if one of its codes differs from the product code of its
-record under that word. The word is fixed so that the transistor run starts at once, beside the
+reaches the codes) and pd held low through the same pin as adc_core's, and the bench fails if one
+of its codes differs from the product code of its record under that word. The word is fixed so that the transistor run starts at once, beside the
 model's block runs. The first level frame starts 33 periods after reset, before a preparation could
 end, so the convert run's top gives the logic that word as its reset word (the RESET_WORD parameter,
 whose weights are computed at elaboration). The preparation by the engine is checked by the cocotb
@@ -221,58 +222,65 @@ valid after pd falls with the last one before it. See the note on power-down.
 
 ## Results
 
-Every locked row of the specification, with the figure, the run that made it and where it comes
-from. Each figure is from the CI run of commit cb6fff9 (`.ci/run` on a fresh clone with an empty
-HOME, SIGNOFF PASS for both configurations, see Run time), and
-`signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. The figures of the
-simulations equal those of the earlier CI runs of b421212, 637db15, 053ed18 and 9565eb8, and only
-the logic_flow figures moved, with the flow's new floorplan. "Extracted" means the drawn MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias
-and ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix
-both, and signoff labels them schematic. "Model" figures come from the error model with parameters
-from ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
+Every row, with the figure, the run that made it and where it comes from. Each figure is from the
+CI run of commit 44ba81f (`.ci/run` on a fresh clone with an empty HOME, see Run time), and
+`signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means the drawn
+MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias and
+ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix both,
+and signoff labels them schematic. "Model" figures come from the error model with parameters from
+ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Figure | Corner | From | Run | State |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 66 dB | 76.68 / 76.34 / 71.03 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
-| mdac_settling | at most 0.6 mV | 0.0608 mV at -40 C, 0.0598 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
-| comparator_offset | within 25 mV at 3 sigma | -4.07 / +4.09, -2.90 / +2.84, -7.68 / +7.90 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
-| inl_over_temperature | at most 2 LSB | 0.131 / 0.136 / 0.155 LSB at -40 C, 0.188 / 0.181 / 0.188 LSB at 125 C | tt / ss / ff, each trimmed at 25 C | model | model | met |
-| sndr | at least 58 dB | 59.34 dB | ss, 125 C | model | model | met |
-| power | at most 4 mW | 1.72 mW | tt | extracted stages, other blocks schematic | convert | met |
-| conversion_typical | at most 1 LSB | 0.1032 LSB (samples 0.0361 to 0.1032) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
-| conversion_corners | at most 1 LSB | 0.1309 / 0.0402 / 0.0602 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
-| model_agreement | at most 1 LSB RMS | 0.0984 / 0.0512 / 0.1101 LSB | tt / ss / ff | model against extracted stages | convert | met |
-| ota_phase_margin | at least 60 deg | 81.58 / 85.79 / 74.76 deg | tt / ss / ff | extracted | ota_loop | met |
-| cmfb_phase_margin | at least 45 deg | 80.42 / 86.59 / 74.32 deg | tt / ss / ff | extracted | ota_loop | met |
-| booster_phase_margin | at least 45 deg | 59.09 / 58.92 / 59.45 deg | tt / ss / ff | extracted | ota_loop | met |
-| bias_startup | at most 5 us | 0 / 0.0089 / 0.0077 us | tt / ss / ff | schematic | bias_startup | met |
+| ota_dc_gain | at least 66 dB | 83.90 / 79.92 / 78.01 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
+| mdac_settling | at most 0.6 mV | 0.136 mV at -40 C, 0.0935 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
+| comparator_offset | within 25 mV at 3 sigma | -4.06 / +4.06, -2.88 / +2.83, -7.67 / +7.88 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
+| inl_over_temperature | at most 2 LSB | 0.152 / 0.177 / 0.156 LSB at -40 C, 0.176 / 0.162 / 0.160 LSB at 125 C | tt / ss / ff, each trimmed at 25 C | model | model | met |
+| sndr | at least 58 dB | 60.53 dB | ss, 125 C | model | model | met |
+| power | at most 4 mW | 1.80 mW | tt | extracted stages, other blocks schematic | convert | met |
+| conversion_typical | at most 1 LSB | 0.1065 LSB (samples 0.0492 to 0.1065) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
+| conversion_corners | at most 1 LSB | 0.0978 / 0.1034 / 0.0816 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
+| model_agreement | at most 1 LSB RMS | 0.0903 / 0.0831 / 0.1646 LSB | tt / ss / ff | model against extracted stages | convert | met |
+| ota_phase_margin | at least 60 deg | 81.20 / 79.92 / 75.90 deg | tt / ss / ff | extracted | ota_loop | met |
+| cmfb_phase_margin | at least 45 deg | 86.13 / 89.62 / 81.91 deg | tt / ss / ff | extracted | ota_loop | met |
+| booster_phase_margin | at least 45 deg | 62.68 / 63.31 / 63.48 deg | tt / ss / ff | extracted | ota_loop | met |
+| bias_startup | at most 5 us | 0 / 0.0072 / 0.0064 us | tt / ss / ff | schematic | bias_startup | met |
 | logic_bench | 0 failures | 0 | tt | RTL | logic_sim | met |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL | logic_sim | met |
 | logic_violations | 0 | 0 | slow and fast | flow | logic_flow | met |
-| logic_setup_slack | at least 0 ns | 106.839 ns | slow and fast, 5 % derate | flow | logic_flow | met |
-| logic_hold_slack | at least 0 ns | 0.103 ns | slow and fast, 5 % derate | flow | logic_flow | met |
-| sndr_stretch | at least 60 dB (stretch) | 59.34 dB | ss, 125 C | model | model | missed, printed only |
-| inl_stretch | at most 1 LSB (stretch) | 0.188 LSB | -40 and 125 C | model | model | met |
+| logic_setup_slack | at least 0 ns | 99.340 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| logic_hold_slack | at least 0 ns | 0.114 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| sndr_stretch | at least 60 dB (stretch) | 60.53 dB | ss, 125 C | model | model | met |
+| inl_stretch | at most 1 LSB (stretch) | 0.177 LSB | -40 and 125 C | model | model | met |
+| pd_current (own row) | at most 1 uA | 0.0207 uA (11.5 uA at ff, 125 C, not a row) | tt | extracted stages, other blocks schematic | wake | met |
+| wake (own row) | at most 10 us | 0.569 / 0.694 / 0.569 us | tt / ss / ff | extracted stages, other blocks schematic | wake | met |
+| logic area (own stretch row and goal) | at most 30,000 um2 | 44,625 um2 (4,577 cells) | tt | flow | logic_flow | missed, in signoff/pending |
 
 The drawn stage alone (signoff/mdac.toml) passes DRC in both decks, LVS and the extraction check,
-and gives the same ota_dc_gain figures. Its whole run ends in SIGNOFF PASS, and every check of
-signoff/gilt_radix.toml passes apart from the pending rows above. The four planted faults are caught: no_startup fails bias_startup,
-ota_current (each OTA bias sink sized at three units, three times the OTA's current) fails sndr
-with 40.03 dB at ss and 125 C, logic_weight_order (a weight taken with the wrong stage's inverse
-radix) fails logic_bench, and input_via (signoff/mdac.toml) fails LVS.
+and gives the same ota_dc_gain figures; its run ends in SIGNOFF PASS. signoff/gilt_radix.toml ends
+in SIGNOFF OPEN: every row passes, and the goal on the logic's area is missed and stands in
+signoff/pending. The four planted faults are caught: no_startup fails bias_startup (999 us at tt
+and ss, 21.7 us at ff), ota_current (each OTA bias sink sized at three units) fails sndr with
+36.80 dB at ss and 125 C, logic_weight_order (every weight prepared with stage A's inverse radix)
+fails logic_bench with 7,730 failed checks, and input_via (signoff/mdac.toml) fails LVS.
 
-The sndr_stretch row is missed by 0.66 dB. The OTA's sampled noise is 12.9 times plain kT/C where
-the plan allowed 3.7, and the trimmed converter's distortion is far below its budget, which leaves
-59.3 dB (see the note on the OTA noise factor). No attempt to reach the stretch row was made.
+The quieter OTA meets the SNDR stretch row with 0.53 dB to spare at ss and 125 C. Its thermal noise
+referred to the input is 165 uV there (270 uV before), and the sampled noise is 3.9 times plain
+kT/C (12.9 before). The boosters were the largest noise term, not the sinks: the note on the OTA
+noise has the .noise table by device group before and after. The price is 0.08 mW at tt and the
+settling of a full-scale step at ss and -40 C, 0.136 mV against 0.061 mV before, because the input
+pair now carries more current than a PMOS branch and a fold node rises until its booster saturates
+during slewing (see the note on settling after slewing).
 
-Other figures of the same runs: the convert runs measure radices of 1.8002 and 1.8007 at tt, 1.8004
-and 1.7999 at ss, 1.8008 and 1.8001 at ff, and the model predicts them within 0.0005. The offsets
-measured by the calibration are 0 LSB at tt, ss and ff and -1.25, -8.75 and -0.75 LSB on the three
-tt samples. Every run codes the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is
-removed, and in every run the logic's codes equal the product code of their records under the word
-on its trim pins. adc_core draws 1.01 mW at ss and 3.15 mW at ff in the same runs. The logic's power
-is not in these figures, because it runs under d_cosim. The flow reports 0.274 mW for it at
-tt (a vectorless estimate).
+Other figures of the same runs: the convert runs measure radices of 1.8010 and 1.8004 at tt, 1.8005
+and 1.8005 at ss, 1.8009 and 1.8008 at ff, and the model predicts them within 0.0006. The offsets
+measured by the calibration are 0 LSB at tt and ss, -0.25 LSB at ff and +3.75, -2.50 and +0.75 LSB
+on the three tt samples. Every run codes the -0.59 V level as 8 and the +0.59 V level as 1015 after
+the offset is removed, and in every run the logic's codes equal the product code of their records
+under the word on its trim pins. adc_core draws 1.04 mW at ss and 3.33 mW at ff in the same runs.
+The logic's power is not in these figures, because it runs under d_cosim. The flow reports
+0.0708 mW for it at tt with the switching activity of normal frames, and 0.0474 mW with pd high and
+p1 running. The model gives 60.38 dB at tt and 125 C and 60.32 dB at ff and 125 C.
 
 ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
 a comparator, with Tian's probe at the gates of the input pair, of the CMFB sinks and of each
@@ -282,27 +290,50 @@ hand (tests/test_loopgain.py).
 
 ### Run time
 
+`.ci/run` on a fresh clone of 44ba81f with an empty HOME took 972 s wall (16.2 minutes) and
+6,776 CPU-s on 8 cores (`/usr/bin/time` around it). Each bench makes every simulation it reads in
+its own run folder. signoff does not report CPU time by bench, so the table gives the CPU time of
+one run, measured by hand with `/usr/bin/time signoff sim signoff/gilt_radix.toml BENCH` at the
+corner named on the tree of 44ba81f or its merged parts, times the runs that CI makes. The
+logic_flow figure is its own print in the CI run. The runs by hand had the machine to themselves
+or nearly, so the estimates add up to less than the CI run measured.
+
+| Bench | One run (CPU-s) | Runs in CI | CPU-s in CI, estimate |
+|---|---|---|---|
+| convert, nominal, with the model's block runs | 337 (tt) | 3 | 1,011 |
+| convert, mismatch sample, no model | 240 (tt, from a run of the nominal and two samples, 816 CPU-s) | 3 | 720 |
+| model, block runs at 25 C and at the row's temperature | 206 (ss, 125 C) | 6, and 1 for the fault ota_current | 1,442 |
+| logic_flow | 1,004 (CI) | 1 | 1,004 |
+| wake | 152 / 179 / 133 (tt / ss / ff, on the stage before the quieter OTA) | 3 | 464 |
+| comp_offset | 4.7 (tt, nominal) | 90 | 423 |
+| ota_gain | 45.8 (tt) | 3 in each configuration | 275 |
+| mdac_settle | 127.8 (ss, -40 C) | 2 | 256 |
+| ota_loop | 52.5 (tt) | 3 | 158 |
+| logic_sim | 67 | 1, and 1 for the fault logic_weight_order | 134 |
+| bias_startup | 6.9 (tt) | 3, and 3 for the fault no_startup | 41 |
+| DRC, LVS and extraction of the stage, its LVS fault, the builds and pytest | | | about 100 |
+| sum of the estimates | | | 6,030 |
+
+The model's block runs take 125 to 151 CPU-s at one temperature in CI (the block_cpu_s figures of
+the model bench). Each of the six model runs and three nominal convert runs now makes its own sets,
+15 sets where the shared folder of the earlier runs made 9, which costs about 800 CPU-s more. The
+CPU time of CI still fell from 8,880 CPU-s (fresh clone of 1892a22) to 6,776, because the
+smaller logic's flow takes 1,004 CPU-s instead of 2,953. On a 2-core machine 6,776 CPU-s make at
+least 57 minutes of the 120 that CI allows; the run on 2 cores was not made.
+
+Earlier runs, for comparison:
+
 | What | Figure | Run |
 |---|---|---|
-| the convert runs at tt, 27.1 us and 13 frames each, the nominal one with the model's block runs beside its transistor run | 8.1 minutes wall for the nominal run and three samples, 1,773 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt` on the tree that became commit 053ed18, beside a flow run |
-| the nominal convert run at tt alone | 5.3 minutes wall, 447 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0` on the tree that became commit cb6fff9 |
-| the model's block runs at one temperature | 81 to 118 CPU-s | the block_cpu_s figures of the model bench |
-| one model run (block runs at 25 C and at the row's temperature side by side, ramp and sine) | 2.2 minutes wall, 253 CPU-s | `/usr/bin/time signoff sim signoff/gilt_radix.toml model --corner ss --at temp=125` on the tree that became commit 053ed18, beside a flow run |
-| the logic through the stock OpenROAD flow | 882 s wall, 2,953 CPU-s on 8 threads beside the simulations; 9.1 minutes and 36 CPU-minutes alone | the logic_flow bench in the CI run of cb6fff9, and one run by hand of `flow/run.sh` with OMP_WAIT_POLICY=PASSIVE |
-| the cocotb bench and reset test | about 9 CPU-s | logic_sim |
-| `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 637db15, empty HOME |
-| `.ci/run` on 8 cores | 1,782 s wall (29.7 min), 11,695 CPU-s, SIGNOFF PASS for both configurations | fresh clone of 053ed18, empty HOME |
-| `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s, SIGNOFF PASS for both configurations | fresh clone of cb6fff9, empty HOME |
-| `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s, SIGNOFF PASS for both configurations, the same figures | fresh clone of 1892a22, empty HOME |
-| `.ci/run` on 2 cores | not run; 9,662 CPU-s make at least 81 minutes on 2 cores | |
+| `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s | fresh clone of 1892a22, empty HOME |
+| `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s | fresh clone of cb6fff9, empty HOME |
+| `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s | fresh clone of 637db15, empty HOME |
 
-signoff starts the runs in the order of the specification's rows, and the logic's rows come last,
-so the flow sets the end of the spec checks. `make check` therefore lets signoff run twice as many
-runs at once as there are cores, our own ngspice runs take a nice value of 10, and the block runs
-that several model and convert runs need are made once and shared. In the run of cb6fff9 the flow
-started 414 s into the spec checks (739 s in the run of 053ed18), the spec checks took 1,305 s and
-the faults 135 s after them (see the note on the size of the logic). The flow bench states its
-60-minute limit (`minutes = 60`), which signoff's default of 30 would not cover on 2 cores.
+signoff starts the runs in the order of the specification's rows, and the logic's rows come near
+the end. `make check` therefore lets signoff run twice as many runs at once as there are cores, and
+our own ngspice runs take a nice value of 10, so the flow gets the cores it asks for. In the run of
+44ba81f the spec checks of signoff/gilt_radix.toml took 856 s and its faults 93 s after them. The
+flow bench states a 60-minute limit (`minutes = 60`), for a 2-core machine.
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of

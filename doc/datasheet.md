@@ -103,7 +103,7 @@ word (doc/trim.md has the procedure and its run on the RTL).
 
 ## Performance
 
-Every figure below is from the CI run of commit cb6fff9 (`.ci/run` on a fresh clone, signoff's own
+Every figure below is from the CI run of commit 44ba81f (`.ci/run` on a fresh clone, signoff's own
 runs), and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means
 the drawn MDAC stage with its wire capacitances; the comparators, the bias and ctrl are schematics
 with junction areas and estimated wire loads. "Model" figures come from the error model, whose
@@ -113,33 +113,43 @@ passives low). The model's linearity rows run each process corner and supply at 
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| INL at -40 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.131 LSB | 0.136 LSB | 0.155 LSB | model | model |
-| INL at 125 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.188 LSB | 0.181 LSB | 0.188 LSB | model | model |
-| INL at 25 C | none | 0.163 LSB | 0.146 LSB | 0.203 LSB | model | model |
-| DNL at -40 / 125 C | none | 0.187 / 0.250 LSB | 0.234 / 0.235 LSB | 0.219 / 0.234 LSB | model | model |
-| SNDR at 125 C, -0.5 dBFS | at least 58 dB at ss (60 dB stretch) | 59.27 dB | 59.34 dB | 59.21 dB | model | model |
-| SNDR at -40 C, -0.5 dBFS | none | 60.13 dB | 60.16 dB | 60.05 dB | model | model |
-| code error of nine DC levels after calibration | at most 1 LSB | 0.131 LSB | 0.040 LSB | 0.060 LSB | extracted stages | convert |
-| the same on three mismatch samples | at most 1 LSB | 0.036 to 0.103 LSB | | | extracted stages | convert |
-| model against transistors, RMS | at most 1 LSB | 0.098 LSB | 0.051 LSB | 0.110 LSB | model and extracted stages | convert |
-| power of adc_core | at most 4 mW at tt | 1.72 mW | 1.01 mW | 3.15 mW | extracted stages | convert |
-| OTA DC gain over the swing | at least 66 dB | 76.68 dB | 76.34 dB | 71.03 dB | extracted | ota_gain |
-| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.0608 / 0.0598 mV | | extracted stages | mdac_settle |
-| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -4.07 / +4.09 mV | -2.90 / +2.84 mV | -7.68 / +7.90 mV | schematic | comp_offset |
-| stage loop phase margin | at least 60 deg | 81.58 deg | 85.79 deg | 74.76 deg | extracted | ota_loop |
-| CM loop phase margin | at least 45 deg | 80.42 deg | 86.59 deg | 74.32 deg | extracted | ota_loop |
-| booster phase margin | at least 45 deg | 59.09 deg | 58.92 deg | 59.45 deg | extracted | ota_loop |
-| bias start-up after the supply ramp | at most 5 us | 0 us | 0.0089 us | 0.0077 us | schematic | bias_startup |
+| INL at -40 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.152 LSB | 0.177 LSB | 0.156 LSB | model | model |
+| INL at 125 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.176 LSB | 0.162 LSB | 0.160 LSB | model | model |
+| INL at 25 C | none | 0.160 LSB | 0.142 LSB | 0.139 LSB | model | model |
+| DNL at -40 / 125 C | none | 0.172 / 0.203 LSB | 0.172 / 0.156 LSB | 0.203 / 0.219 LSB | model | model |
+| SNDR at 125 C, -0.5 dBFS | at least 58 dB at ss (60 dB stretch) | 60.38 dB | 60.53 dB | 60.32 dB | model | model |
+| SNDR at -40 C, -0.5 dBFS | none | 60.81 dB | 60.88 dB | 60.77 dB | model | model |
+| thermal noise referred to the input, 125 C | none | 177 uV | 165 uV | 189 uV | model | model |
+| code error of nine DC levels after calibration | at most 1 LSB | 0.098 LSB | 0.103 LSB | 0.082 LSB | extracted stages | convert |
+| the same on three mismatch samples | at most 1 LSB | 0.049 to 0.107 LSB | | | extracted stages | convert |
+| model against transistors, RMS | at most 1 LSB | 0.090 LSB | 0.083 LSB | 0.165 LSB | model and extracted stages | convert |
+| power of adc_core | at most 4 mW at tt | 1.80 mW | 1.04 mW | 3.33 mW | extracted stages | convert |
+| OTA DC gain over the swing | at least 66 dB | 83.90 dB | 79.92 dB | 78.01 dB | extracted | ota_gain |
+| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.136 / 0.094 mV | | extracted stages | mdac_settle |
+| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -4.06 / +4.06 mV | -2.88 / +2.83 mV | -7.67 / +7.88 mV | schematic | comp_offset |
+| stage loop phase margin | at least 60 deg | 81.20 deg | 79.92 deg | 75.90 deg | extracted | ota_loop |
+| CM loop phase margin | at least 45 deg | 86.13 deg | 89.62 deg | 81.91 deg | extracted | ota_loop |
+| booster phase margin | at least 45 deg | 62.68 deg | 63.31 deg | 63.48 deg | extracted | ota_loop |
+| bias start-up after the supply ramp | at most 5 us | 0 us | 0.0072 us | 0.0064 us | schematic | bias_startup |
+| supply current in power-down, clocks running | at most 1 uA at tt | 0.021 uA | 0.0094 uA | 11.5 uA | extracted stages | wake |
+| wake-up from pd falling | at most 10 us | 0.57 us | 0.69 us | 0.57 us | extracted stages | wake |
 
 The model's noise at ss and 125 C: kT/C of the 0.97 pF array is 106 uV, and the noise that a stage
-samples from the other stage's amplify phase is 383 uV, a noise factor of 12.9 over plain kT/C. The
-converter's thermal noise referred to its input is 270 uV, and without noise the model gives
-61.40 dB. The SNDR stretch row of 60 dB is missed at 125 C (see the note on the OTA noise factor).
+samples from the other stage's amplify phase is 211 uV, a noise factor of 3.9 over plain kT/C. The
+converter's thermal noise referred to its input is 165 uV, and without noise the model gives
+61.43 dB. The OTA's noise by device group is in the note on the OTA noise.
 
 The codes of every transistor run equal the product code of their records under the weight word
 on the trim pins (logic_code_mismatches 0 in all six runs), and every run codes the -0.59 V level
-as 8 and the +0.59 V level as 1015. The offsets that calibration measures are 0 LSB in the nominal
-runs and -1.25, -8.75 and -0.75 LSB on the three samples.
+as 8 and the +0.59 V level as 1015. The offsets that calibration measures are 0 LSB at tt and ss,
+-0.25 LSB at ff and +3.75, -2.50 and +0.75 LSB on the three samples.
+
+The wake-up figure is the time until the bias current is within 2 % and both stages' output common
+modes within 5 mV of their values before power-down. With the logic under d_cosim at tt, the first
+code that the logic marks valid after 11 us of power-down comes 4.2 us after pd falls and equals
+the code before it (766, the same code value) (wake_code bench, outside CI, see the note on power-down). At
+ff and 125 C the power-down current is almost all leakage of ctrl's short gates, which flows while
+converting as well.
 
 ### Linearity and spectrum
 
@@ -157,13 +167,27 @@ trimmed at 25 C.
 
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
-| adc_core: both stages, comparators, bias, ctrl and its control gates | 1.72 mW | extracted stages, other blocks schematic, mean supply power over nine conversions (convert) |
-| logic at 4 MHz | 0.274 mW | report_power of the routed logic at the typical Liberty, default switching activity, a vectorless estimate (logic_flow) |
-| total | 2.00 mW | |
+| adc_core: both stages, comparators, bias, ctrl and its control gates | 1.80 mW | extracted stages, other blocks schematic, mean supply power over nine conversions (convert) |
+| logic at 4 MHz, normal frames | 0.071 mW | report_power of the routed logic at the typical Liberty, with the switching activity of its netlist simulated over 200 frames of random decisions (logic_flow) |
+| total | 1.87 mW | |
 
 The logic runs under d_cosim in the transistor runs and draws no supply current there, so its
-share comes from the flow. adc_core draws 1.01 mW at ss (1.62 V, -40 C) and 3.15 mW at ff (1.98 V,
+share comes from the flow. adc_core draws 1.04 mW at ss (1.62 V, -40 C) and 3.33 mW at ff (1.98 V,
 125 C).
+
+## Power-down
+
+pd high stops the converter while both 4 MHz clocks keep running: the bias core and its outputs are
+held off, ctrl gates p1 and p2 at its input gates and holds every switch, and the logic starts no
+frame and keeps its words.
+
+| Part | tt, 1.8 V, 25 C | Source |
+|---|---|---|
+| adc_core | 0.021 uA (0.037 uW) | extracted stages, other blocks schematic, mean supply current over the last 5 us of a 10.5 us power-down (wake) |
+| logic, p1 running | 0.047 mW | report_power with the switching activity of a power-down simulation of the routed netlist (logic_flow) |
+
+The logic's clock tree and sequencer keep running in power-down, so its share is two thirds of its
+power in normal frames. A pd that stops p1 at the logic as well would remove it.
 
 ## Logic
 
@@ -173,21 +197,21 @@ The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`), time
 | Figure | Limit | Value |
 |---|---|---|
 | routing and antenna violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | 106.839 ns |
-| worst hold slack, slow and fast | at least 0 ns | 0.103 ns |
-| standard cells | | 13,562 |
-| cell area | | 115,757 um2 on a die of 551 um by 551 um, 35 % utilisation |
+| worst setup slack, slow and fast | at least 0 ns | 99.340 ns |
+| worst hold slack, slow and fast | at least 0 ns | 0.114 ns |
+| standard cells | | 4,577 |
+| cell area | 30,000 um2 (a goal of ours, missed) | 44,625 um2 |
 
 The cocotb bench (logic_sim) counts no failure in its checks of the weight word and the codes
-against the bit-true product code, and the reset test finds no unknown output. The logic is more
-than eight times the area of an MDAC stage, because it multiplies in parallel (see the note on the
-size of the logic).
+against the bit-true product code, and the reset test finds no unknown output. The weights of a
+word are prepared once on one shift-and-add engine and held in registers; the flip-flops of the
+two weight sets and the engine are 20,278 um2 of the area (see the note on the size of the logic).
 
 ## Layout
 
 ![MDAC stage](mdac_layout.png)
 
-One MDAC stage is 68.56 um by 195.16 um (13,381 um2), drawn by `layout/mdac.py`. It passes DRC in
+One MDAC stage is 68.21 um by 210.72 um (14,373 um2), drawn by `layout/mdac.py`. It passes DRC in
 the kit's KLayout deck and in Magic's rules and matches its schematic in LVS (signoff/mdac.toml,
 SIGNOFF PASS in the same CI run). The 72 signal units and the CMFB's 6 sense units sit in a 9 x 9
 common-centroid array with a ring of dummy units. The comparators, the bias, ctrl and the top level

@@ -101,3 +101,8 @@ report_power at tt, 25 C and 1.8 V with the switching activity of the routed net
 the kit's cell models (flow/power_bench.sv): 200 frames of random decisions once the measurement
 of a calibration at radices 1.81 and 1.79 is done, and 200 frames' time with pd high and p1
 running. The bench also checks that netlist's measured word against the product code.
+
+The CI run of 44ba81f (`.ci/run` on a fresh clone, 8 cores) gave the figures of run 4 again, with
+the flow at 422 s wall and 1,004 CPU-s on 8 threads beside the simulations, against 2,953 CPU-s
+for the logic before (CI run of cb6fff9). The area goal of 30,000 um2 stays missed and stands in
+signoff/pending.

@@ -74,11 +74,12 @@ the end of the run from the third period on.
 The first code with the logic, as the plan states the wake-up target, is taken by the wake_code
 bench (`make wake-code`, outside CI): adc_core with the logic under d_cosim converts +0.30 V,
 pd is high from 15.3 to 26.3 us, and the bench compares the first code that the logic marks valid
-after pd falls with the last one before pd rose. At tt it gave 766 before and 766 after, code
-values 766.979 and 766.906 (a step of -0.072 LSB), the first valid code 4.21 us after pd fell, no
-code marked valid in power-down, and every code equal to the product code of its record (run by
-hand with `signoff sim signoff/gilt_radix.toml wake_code --corner tt --samples 0` on the tree of
-commit 0eb334e, 262 CPU-s). The frame that pd cut was dropped. It was not run at ss or ff.
+after pd falls with the last one before pd rose. The logic sees the same pd as adc_core. On the
+tree of the quieter OTA at tt it gave 766 before and 766 after, both of value 766.906 (a step of
+0 LSB), the first valid code 4.21 us after pd fell, no code marked valid in power-down, and every
+code equal to the product code of its record (`signoff sim signoff/gilt_radix.toml wake_code
+--corner tt --samples 0` by hand, 237 CPU-s). The frame that pd cut was dropped. A first run on
+the stage before the quieter OTA gave a step of -0.072 LSB. It was not run at ss or ff.
 
 Other runs with the power-down in place:
 
