@@ -71,7 +71,7 @@ which is not committed.
   mirror of its partner with p and n swapped, so every group has its centroid at the array centre.
   The script checks that on every run.
 - The OTA's input pair is a cross-coupled quad with dummy fingers, and the two halves of the folded
-  cascode are mirrored about the stage's axis. The 15 booster compensation units lie over the PMOS
+  cascode are mirrored about the stage's axis. The 27 booster compensation units lie over the PMOS
   rows.
 - topp and topn come down from the array on mirrored met5 columns over a met4 vss sheet, which
   keeps the aux inputs off the summing nodes (see the note on top-plate coupling).
