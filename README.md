@@ -321,10 +321,11 @@ CPU time of CI still fell from 8,880 CPU-s (fresh clone of 1892a22) to 6,776, be
 smaller logic's flow takes 1,004 CPU-s instead of 2,953. On a 2-core machine 6,776 CPU-s make at
 least 57 minutes of the 120 that CI allows; the run on 2 cores was not made.
 
-Earlier runs, for comparison:
+Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
+| `.ci/run` on 8 cores | 1,026 s wall (17.1 min), 7,214 CPU-s, the same figures and the logic_area row | fresh clone of c866b6a, empty HOME |
 | `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s | fresh clone of 1892a22, empty HOME |
 | `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s | fresh clone of cb6fff9, empty HOME |
 | `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s | fresh clone of 637db15, empty HOME |
