@@ -36,6 +36,7 @@ module gilt_radix_logic #(
   logic [2:0]  kind;
   logic        cal_rise;
   logic        hold;
+  logic        clock;                      // p1, stopped in power-down
 
   logic [15:0] cal_a_plus;
   logic [15:0] cal_a_minus;
@@ -56,14 +57,14 @@ module gilt_radix_logic #(
   logic        weight_clock;
 
   sequencer sequencer (
-      .p1, .rst_n, .pd, .cal_start, .da, .dbq,
+      .p1, .rst_n, .awake_clock(clock), .pd, .cal_start, .da, .dbq,
       .sel_in, .zero_a, .zero_b, .force_a, .force_b, .force_val,
       .decisions(record), .frame_kind(record_kind), .valid,
       .slot, .kind, .cal_rise, .hold
   );
 
   word_engine #(.RESET_WORD(RESET_WORD)) word_engine (
-      .p1, .rst_n, .hold,
+      .p1(clock), .rst_n, .hold,
       .selected(use_trim ? trim : weight),
       .cal_a_plus, .cal_a_minus, .cal_b_plus, .cal_b_minus,
       .measure_start, .measure_abort(cal_rise), .taken,
@@ -72,7 +73,7 @@ module gilt_radix_logic #(
   );
 
   product_code #(.RESET_WORD(RESET_WORD)) product_code (
-      .p1, .rst_n, .hold, .slot, .kind, .da, .dbq,
+      .p1(clock), .rst_n, .hold, .slot, .kind, .da, .dbq,
       .weight_write, .weight_index, .weight_value,
       .prepared, .prepared_offset(prepared_word[11:0]),
       .taken, .code
@@ -84,7 +85,7 @@ module gilt_radix_logic #(
     logic write;
 
     assign write = valid && record_kind == KIND;
-    clock_gate record_gate (.clock(p1), .enable(write), .gated(record_clocks[i]));
+    clock_gate record_gate (.clock(clock), .enable(write), .gated(record_clocks[i]));
   end
 
   always_ff @(posedge record_clocks[0]) cal_a_plus <= record;
@@ -94,14 +95,14 @@ module gilt_radix_logic #(
 
   // MEASURED WORD
   // A request clears cal_done at once and drops a measurement in progress, whose records are old.
-  clock_gate weight_gate (.clock(p1), .enable(measured && !cal_rise), .gated(weight_clock));
+  clock_gate weight_gate (.clock(clock), .enable(measured && !cal_rise), .gated(weight_clock));
 
   always_ff @(posedge weight_clock or negedge rst_n) begin
     if (!rst_n) weight <= NOMINAL_WORD;
     else weight <= measured_word;
   end
 
-  always_ff @(posedge p1 or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
       measure_start <= 1'b0;
       cal_done      <= 1'b0;

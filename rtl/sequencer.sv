@@ -4,6 +4,7 @@
 module sequencer (
     input  logic        p1,
     input  logic        rst_n,
+    output logic        awake_clock,   // p1 for the rest of the logic, stopped in power-down
     input  logic        pd,
     input  logic        cal_start,
     input  logic        da,            // comparator A, latched at the last p1 falling edge
@@ -39,6 +40,7 @@ module sequencer (
   logic        cal_sync;
   logic        cal_last;
   logic        pd_meta;                // pd comes from outside the p1 domain
+  logic        held;                   // hold one period later
   logic        cut;                    // power-down drops a calibration frame
 
   logic [2:0]  now;
@@ -74,12 +76,30 @@ module sequencer (
     endcase
   end
 
+  // POWER-DOWN
+  // Only the pd synchroniser and the slots run on p1 itself. The rest of the logic is clocked
+  // once with hold high, which idles it and sets the controls low, and then stops until pd falls.
+  always_ff @(posedge p1 or negedge rst_n) begin
+    if (!rst_n) begin
+      slot    <= 3'd7;
+      pd_meta <= 1'b0;
+      hold    <= 1'b0;
+      held    <= 1'b0;
+    end else begin
+      slot    <= now;
+      pd_meta <= pd;
+      hold    <= pd_meta;
+      held    <= hold;
+    end
+  end
+
+  clock_gate awake_gate (.clock(p1), .enable(!(hold && held)), .gated(awake_clock));
+
   // SEQUENCE
   // A reset leaves the state of slot 7 with a calibration next, so the first frame after reset
   // is the first calibration frame and its k = 0 controls are already on the pins.
-  always_ff @(posedge p1 or negedge rst_n) begin
+  always_ff @(posedge awake_clock or negedge rst_n) begin
     if (!rst_n) begin
-      slot        <= 3'd7;
       kind        <= IDLE;
       next_kind   <= CAL_AP;
       ended_kind  <= IDLE;
@@ -88,8 +108,6 @@ module sequencer (
       cal_sync    <= 1'b0;
       cal_last    <= 1'b0;
       cal_request <= 1'b0;
-      pd_meta     <= 1'b0;
-      hold        <= 1'b0;
       sel_in      <= 1'b0;
       zero_a      <= 1'b1;
       zero_b      <= 1'b0;
@@ -100,27 +118,28 @@ module sequencer (
       frame_kind  <= IDLE;
       valid       <= 1'b0;
     end else begin
-      slot     <= now;
       kind     <= kind_now;
       cal_meta <= cal_start;
       cal_sync <= cal_meta;
       cal_last <= cal_sync;
-      pd_meta  <= pd;
-      hold     <= pd_meta;
 
-      // controls
+      // controls, all low in power-down
       zero_b  <= (now == 3'd0) && is_cal_b(kind_now);
       force_a <= (now == 3'd0) && is_cal_a(kind_now);
       force_b <= (now == 3'd0) && is_cal_b(kind_now);
-      if (now == 3'd0) force_val <= positive(kind_now);
-      sel_in  <= (now != 3'd7);
-      zero_a  <= (now == 3'd7) && (upcoming != NORMAL);
+      if (hold) force_val <= 1'b0;
+      else if (now == 3'd0) force_val <= positive(kind_now);
+      sel_in  <= !hold && (now != 3'd7);
+      zero_a  <= !hold && (now == 3'd7) && (upcoming != NORMAL);
 
       // A request is taken on the rising edge of cal_start, so a long pulse asks once. One that
       // rises on the edge that schedules a calibration is served by that calibration. A
       // calibration that power-down cuts short asks again, and starts over from A+.
-      if (now == 3'd7) next_kind <= upcoming;
-      if (now == 3'd7 && upcoming == CAL_AP) cal_request <= 1'b0;
+      // Power-down leaves no frame scheduled, so the first frame after it is idle unless its
+      // slot 7 came after pd fell.
+      if (hold) next_kind <= IDLE;
+      else if (now == 3'd7) next_kind <= upcoming;
+      if (!hold && now == 3'd7 && upcoming == CAL_AP) cal_request <= 1'b0;
       else if (cal_rise || cut) cal_request <= 1'b1;
 
       // decisions
@@ -144,6 +163,7 @@ module sequencer (
           current[16 - (2 * now - 2)] <= dbq;
         end
       endcase
+      if (hold) ended_kind <= IDLE;
     end
   end
 

@@ -131,8 +131,9 @@ class Bench:
         return self.pd_pin(edge - SYNC_PERIODS)
 
     def dropped(self, number):
-        """A frame with pd at any edge from its start to its presentation is never presented."""
-        edges = list(range(FRAME * number + 1, FRAME * number + 9)) + [FRAME * number + 10]
+        """A frame with pd at any edge from its k = 0 controls to its presentation is never
+        presented."""
+        edges = list(range(FRAME * number, FRAME * number + 9)) + [FRAME * number + 10]
         return any(self.hold(edge) for edge in edges)
 
     def read(self):
@@ -224,7 +225,12 @@ class Bench:
     def check_controls(self, out):
         slot = (self.edge - 1) % FRAME
         number = (self.edge - 1) // FRAME
-        if slot == 7:
+        if self.hold(self.edge):
+            self.check(not any(out[name] for name in CONTROLS),
+                       f"controls {[out[name] for name in CONTROLS]} in power-down")
+            if slot == 0:
+                self.start_frame(number, out)
+        elif slot == 7:
             self.check(out["sel_in"] == 0, "sel_in high at k = 14")
             self.check(not (out["force_a"] or out["force_b"] or out["zero_b"]),
                        "force or zero_b outside k = 0")
