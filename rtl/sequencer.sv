@@ -66,7 +66,7 @@ module sequencer (
     cal_rise = cal_sync && !cal_last;
     now = slot + 3'd1;
     kind_now = hold ? IDLE : (now == 3'd0) ? next_kind : kind;
-    cut = hold && (is_cal_a(kind) || is_cal_b(kind) || (now == 3'd0 && next_kind != NORMAL)
+    cut = hold && (is_cal_a(kind) || is_cal_b(kind) || (now == 3'd0 && next_kind != NORMAL && next_kind != IDLE)
                    || (now == 3'd1 && ended_kind != NORMAL && ended_kind != IDLE));
     case (kind_now)
       CAL_AP:  upcoming = CAL_AN;
@@ -77,23 +77,31 @@ module sequencer (
   end
 
   // POWER-DOWN
-  // Only the pd synchroniser and the slots run on p1 itself. The rest of the logic is clocked
+  // Only the synchronisers and the slots run on p1 itself. The rest of the logic is clocked
   // once with hold high, which idles it and sets the controls low, and then stops until pd falls.
   always_ff @(posedge p1 or negedge rst_n) begin
     if (!rst_n) begin
-      slot    <= 3'd7;
-      pd_meta <= 1'b0;
-      hold    <= 1'b0;
-      held    <= 1'b0;
+      slot     <= 3'd7;
+      pd_meta  <= 1'b0;
+      hold     <= 1'b0;
+      held     <= 1'b0;
+      cal_meta <= 1'b0;
+      cal_sync <= 1'b0;
+      cal_last <= 1'b0;
     end else begin
-      slot    <= now;
-      pd_meta <= pd;
-      hold    <= pd_meta;
-      held    <= hold;
+      slot     <= now;
+      pd_meta  <= pd;
+      hold     <= pd_meta;
+      held     <= hold;
+      cal_meta <= cal_start;
+      cal_sync <= cal_meta;
+      cal_last <= cal_sync;
     end
   end
 
-  clock_gate awake_gate (.clock(p1), .enable(!(hold && held)), .gated(awake_clock));
+  // A request in power-down clocks the logic once more, so that it is kept and clears cal_done
+  // as it would outside power-down.
+  clock_gate awake_gate (.clock(p1), .enable(!(hold && held) || cal_rise), .gated(awake_clock));
 
   // SEQUENCE
   // A reset leaves the state of slot 7 with a calibration next, so the first frame after reset
@@ -104,9 +112,6 @@ module sequencer (
       next_kind   <= CAL_AP;
       ended_kind  <= IDLE;
       current     <= '0;
-      cal_meta    <= 1'b0;
-      cal_sync    <= 1'b0;
-      cal_last    <= 1'b0;
       cal_request <= 1'b0;
       sel_in      <= 1'b0;
       zero_a      <= 1'b1;
@@ -118,10 +123,7 @@ module sequencer (
       frame_kind  <= IDLE;
       valid       <= 1'b0;
     end else begin
-      kind     <= kind_now;
-      cal_meta <= cal_start;
-      cal_sync <= cal_meta;
-      cal_last <= cal_sync;
+      kind <= kind_now;
 
       // controls, all low in power-down
       zero_b  <= (now == 3'd0) && is_cal_b(kind_now);

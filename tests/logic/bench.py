@@ -35,7 +35,7 @@ POWER_DOWN_FRAMES = (6, 4)
 FRAMES = 2700
 RANDOM_FRAMES = 3000
 RANDOM_TRIM_FRAMES = 400
-RANDOM_FIRST_REQUEST = 20
+RANDOM_FIRST_REQUEST = 80     # inside the random run's power-down, after the first preparation
 RANDOM_REQUEST_FRAMES = 10     # after a measurement ends
 RANDOM_FLIPS = 0.15     # chance that a decision after d3 of a forced record flips
 
@@ -96,6 +96,7 @@ class Bench:
             (FRAME * (self.request_at + CAL_POWER_DOWN) + 3,
              FRAME * (self.request_at + CAL_POWER_DOWN + POWER_DOWN_FRAMES[1]) + 3)]
         self.held = 0               # edges in power-down so far
+        self.clock_edges = 0        # rising edges of the logic's gated clock since the last read
         self.held_at_due = 0
 
         self.seen = [(-FRAME * FRAMES, product.NOMINAL_WORD)]   # word in use as the logic sees it
@@ -347,9 +348,19 @@ class Bench:
         if self.edge == FRAME * self.request_at + 3:
             self.ask()
 
+    def check_clock(self):
+        """In power-down only the edge that takes hold high, and the edge that takes a request,
+        clock the logic."""
+        stopped = self.hold(self.edge) and self.hold(self.edge - 1) \
+            and self.edge != self.request + SYNC_PERIODS - 1
+        self.check(self.clock_edges == int(not stopped),
+                   f"{self.clock_edges} edges of the logic's clock, power-down {int(stopped)}")
+        self.clock_edges = 0
+
     def period(self):
         out = self.read()
         if self.edge > 0:
+            self.check_clock()
             self.check_controls(out)
             self.check_presentation(out)
             self.check_calibration(out)
@@ -382,7 +393,7 @@ class RandomBench(Bench):
         self.rng = np.random.default_rng([SEED, len(CORNERS)])
         self.use_trim = 1
         self.trim = self.random_word()
-        self.power_down = []
+        self.power_down = [(FRAME * RANDOM_FIRST_REQUEST - 13, FRAME * RANDOM_FIRST_REQUEST + 45)]
 
     def random_word(self):
         inverse_a, inverse_b = (int(v) for v in self.rng.integers(0, 1 << 16, 2))
@@ -415,6 +426,12 @@ class RandomBench(Bench):
         self.check(self.measurements > 0, "no measured word")
 
 
+async def count_clock(dut, bench):
+    while True:
+        await RisingEdge(dut.clock)
+        bench.clock_edges += 1
+
+
 async def run(dut, bench, frames):
     clock = Clock(dut.p1, PERIOD_NS, unit="ns", period_high=HIGH_NS)
 
@@ -435,12 +452,14 @@ async def run(dut, bench, frames):
     await FallingEdge(dut.p1)
     bench.period()
     dut.rst_n.value = 1
+    counter = cocotb.start_soon(count_clock(dut, bench))
 
     for _ in range(FRAME * frames):
         await FallingEdge(dut.p1)
         bench.edge += 1
         bench.period()
     clock.stop()
+    counter.cancel()
     bench.finish()
 
     dut._log.info("%s: %d checks, %d failed", bench.corner, bench.checks, bench.failures)

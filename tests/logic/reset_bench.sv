@@ -70,6 +70,13 @@ module reset_bench;
       if (edges == 300) cal_start = 1'b0;
       if (edges == 330) pd = 1'b1;
       if (edges == 380) pd = 1'b0;
+
+      // a third reset, inside power-down with the logic's clock stopped
+      if (edges == 350) begin
+        #20 rst_n = 1'b0;
+        #1 look();
+        @(negedge p1) rst_n = 1'b1;
+      end
       if (edges == 420) use_trim = 1'b0;
 
       // a second reset, asserted inside p1 and released in p2
