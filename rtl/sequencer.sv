@@ -66,7 +66,8 @@ module sequencer (
     cal_rise = cal_sync && !cal_last;
     now = slot + 3'd1;
     kind_now = hold ? IDLE : (now == 3'd0) ? next_kind : kind;
-    cut = hold && (is_cal_a(kind) || is_cal_b(kind) || (now == 3'd0 && next_kind != NORMAL && next_kind != IDLE)
+    cut = hold && (is_cal_a(kind) || is_cal_b(kind)
+                   || (now == 3'd0 && next_kind != NORMAL && next_kind != IDLE)
                    || (now == 3'd1 && ended_kind != NORMAL && ended_kind != IDLE));
     case (kind_now)
       CAL_AP:  upcoming = CAL_AN;
@@ -138,7 +139,7 @@ module sequencer (
       // rises on the edge that schedules a calibration is served by that calibration. A
       // calibration that power-down cuts short asks again, and starts over from A+.
       // Power-down leaves no frame scheduled, so the first frame after it is idle unless its
-      // slot 7 came after pd fell.
+      // slot 7 came after hold fell.
       if (hold) next_kind <= IDLE;
       else if (now == 3'd7) next_kind <= upcoming;
       if (!hold && now == 3'd7 && upcoming == CAL_AP) cal_request <= 1'b0;
@@ -165,6 +166,8 @@ module sequencer (
           current[16 - (2 * now - 2)] <= dbq;
         end
       endcase
+
+      // nothing left to present after power-down
       if (hold) ended_kind <= IDLE;
     end
   end

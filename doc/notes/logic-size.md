@@ -39,9 +39,11 @@ pd passes two flip-flops. From the third p1 edge after it rises no frame starts,
 progress or not yet presented is dropped, valid stays low, and the word engine and the running sum
 stand still, so weight, cal_done and a prepared word are kept. The slots run on, so frames keep
 their grid of 8 periods. A calibration that pd cuts starts again from A+ after pd falls, and a
-measurement in progress resumes. The logic bench holds pd for 6 frames from inside a normal frame
-and for 4 frames from inside the calibration frames of a request, checks that valid stays low and
-weight is unchanged, and checks every code after it against the product code.
+measurement in progress resumes. Every clock of the logic except the synchronisers and the slots
+stops in power-down, as the note "Logic clocks in power-down" describes. The logic bench holds pd
+for 6 frames from inside a normal frame and for 4 frames from inside the calibration frames of a
+request, checks that valid stays low and weight is unchanged, and checks every code after it
+against the product code.
 
 ## What was tried
 1. Shift-and-add at two bits a cycle with separate adders for terms, products and the divider, and
