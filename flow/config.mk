@@ -44,6 +44,12 @@ export GPL_TIMING_DRIVEN = 0
 # frames and about 4,000 um2 of buffers for the 27 gated clocks.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
+# The tree is built without balancing the latency of the gated trees. The delay buffers of that
+# balancing sat on p1 ahead of the synchronisers and the slots, which run in power-down, and drew
+# most of its power. Hold repair after the tree covers the skew that is left.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+  -buf_list {$(CTS_BUF_LIST)}
+
 # ROUTING
 # These replace the stock detailed_route options, with one access point for each pin added.
 # With the stock access points pin access took 177 CPU-s against 58, each time it ran.

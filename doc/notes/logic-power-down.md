@@ -47,36 +47,39 @@ is served after it. With the request edge removed from the awake gate the bench 
 failed checks. The reset test now asserts a third reset inside a pd pulse.
 
 ## Figures
-| Figure | Run 4 (before) | Run 5 |
-|---|---|---|
-| power in normal frames (mW) | 0.0708 | 0.0945 |
-| power in power-down, p1 running (mW) | 0.0474 | 0.0125 |
-| standard-cell area (um2) | 44,625 | 45,161 |
-| cells (without fill and taps) | 4,577 | 4,591 |
-| worst setup slack, slow and fast (ns) | 99.340 | 99.715 |
-| worst hold slack, slow and fast (ns) | 0.114 | 0.095 |
-| violations | 0 | 0 |
-| flow wall time (s) | 565 | 588 |
-| flow CPU time (s) | 862 | 962 |
+| Figure | Run 4 (before) | Run 5 | Run 6 (kept) |
+|---|---|---|---|
+| power in normal frames (mW) | 0.0708 | 0.0945 | 0.0785 |
+| power in power-down, p1 running (mW) | 0.0474 | 0.0125 | 0.00861 |
+| standard-cell area (um2) | 44,625 | 45,161 | 45,442 |
+| cells (without fill and taps) | 4,577 | 4,591 | 4,617 |
+| worst setup slack, slow and fast (ns) | 99.340 | 99.715 | 99.485 |
+| worst hold slack, slow and fast (ns) | 0.114 | 0.095 | 0.098 |
+| violations | 0 | 0 | 0 |
+| flow wall time (s) | 565 | 588 | 719 |
+| flow CPU time (s) | 862 | 962 | 1,239 |
 
-Both runs are `signoff sim signoff/gilt_radix.toml logic_flow --corner tt` on 2 cores, from the
-routed netlist (run 4 is the one in the note on the size of the logic). In power-down of run 5
-the clock power is 6.0 uW, the combinational power 4.5 uW and the flip-flops 2.0 uW. Of the
-clock power most is a chain of 18 delay buffers that the clock tree put on p1 ahead of the
-synchronisers and the slots, to balance them against the deeper gated trees. The combinational
-power follows the slots into the product code and the sequencer.
+Every run is `signoff sim signoff/gilt_radix.toml logic_flow --corner tt` on 2 cores, and every
+figure is from the routed netlist (run 4 is the one in the note on the size of the logic). Run 5
+has the gated logic with the stock clock tree options. In its power-down the clock power was
+6.0 uW, most of it in a chain of 18 delay buffers that the tree put on p1 ahead of the
+synchronisers and the slots, to balance them against the deeper gated trees. Run 6 builds the tree
+without that balancing (`-no_insertion_delay` in flow/config.mk), so hold repair after the tree
+adds 89 buffers where run 5 had 7. Its power-down figure is 1.7 uW of clock, 5.2 uW of gates and
+1.8 uW of flip-flops. The gates follow the slots into the sequencer and the product code, so
+stopping the slots as well is the next step if the figure must fall further.
 
-The power in normal frames rose by 24 uW, almost all of it combinational. In the switching
-activity of run 4 the code bits changed 10 times in 200 frames and the running sum's register
-466 times, against 982 and 12,930 times in run 5, with the same decisions on da and dbq. So the
-netlist simulation of run 4 had the running sum nearly still, and its figure for normal frames
-left out most of the sum. We have not found why.
+The power in normal frames rose, by 24 uW in run 5 and 8 uW in run 6, mostly in gates. In the
+switching activity of run 4 the code and running-sum registers changed 476 times in 200 frames,
+against 13,912 times in run 6, with the same decisions on da and dbq. So the netlist simulation of
+run 4 had the running sum nearly still, and its figure for normal frames left out most of the sum.
+We have not found why.
 
 The convert run (`signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0`, logic
 under d_cosim with the schematic core) gave logic_code_mismatches 0, code_error_lsb 0.0978 and
 power_mw 1.7983, in 318 CPU-s. The wake_code run (`signoff sim signoff/gilt_radix.toml wake_code
 --corner tt --samples 0`, the same setup) gave code_before 766, code_after 766,
-codes_in_power_down 0, logic_code_mismatches 0 and first_code_us 4.206, in 267 CPU-s. The logic_sim
+codes_in_power_down 0, logic_code_mismatches 0 and first_code_us 4.206 (4.21 before the change), in 267 CPU-s. The logic_sim
 run takes 56 CPU-s.
 
 ## Failures hit
@@ -87,3 +90,6 @@ run takes 56 CPU-s.
   reset. Power-down holds a preparation back, and the bench allows a word change only 530 periods
   to reach the codes, so four codes were flagged although the logic was right. The first request
   of the random run, and the pulse around it, were moved to frame 80, after that preparation.
+- With the stock clock tree options the power-down figure was 12.5 uW (run 5), because the tree
+  balanced the ungated synchronisers and slots against the gated trees with 18 delay buffers on
+  p1, which kept switching. The tree is now built without that balancing (run 6, 8.6 uW).
