@@ -268,7 +268,7 @@ project's root.
   noise figures are estimates from .noise of the extracted stage: kT/C of 106 uV, 211 uV sampled
   from the other stage's amplify phase, a noise factor of 3.9, and 165 uV of thermal noise referred
   to the input. Without noise the model gives 61.43 dB. See finding 24.
-* Finding 7. CI: 1.80 mW for adc_core at tt. The logic_flow bench reports 0.0708 mW for the logic at
+* Finding 7. CI: 1.80 mW for adc_core at tt. The logic_flow bench reports 0.0785 mW for the logic at
   tt from report_power on the routed design with the switching activity of 200 simulated frames,
   and the datasheet adds the two with their sources.
 * Finding 8. CI: the convert runs calibrate with vin held at +0.45 V and measure radices of 1.8004
@@ -326,9 +326,9 @@ project's root.
   on calibration lost to power-down).
 * Finding 22. CI: pd_current of 0.0207 uA at tt (0.0094 uA at ss, 11.5 uA at ff and 125 C, nearly
   all of it leakage of ctrl's short gates), from the transient with both clocks running, and a
-  wake-up of 0.569 / 0.694 / 0.569 us at tt / ss / ff. The logic draws 0.0474 mW with pd high and
-  p1 running, from report_power with the activity of a power-down simulation (logic_flow, CI); its
-  clock tree and sequencer keep running. The wake_code bench (outside CI, tt) put the first valid
+  wake-up of 0.569 / 0.694 / 0.569 us at tt / ss / ff. The logic draws 0.0086 mW with pd high and
+  p1 running, from report_power with the activity of a power-down simulation (logic_flow); every
+  clock but the synchronisers' and the slot counter's stops. The wake_code bench (outside CI, tt) put the first valid
   code 4.2 us after pd fell, with the same code and code value as before power-down.
 * Finding 23. CI of commit 44ba81f: 972 s wall and 6,776 CPU-s on 8 cores, against 1,356 s and
   8,880 CPU-s before. The README's run-time table gives each bench's CPU time.

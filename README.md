@@ -158,10 +158,13 @@ engine. A word change takes the engine first, and the measurement then repeats i
 `gilt_radix/product.py` is the bit-true Python of the same arithmetic, and every code that the
 project reports is computed with it.
 
-pd passes two flip-flops and acts from the third p1 edge. While it is high no frame starts, a frame
-not yet presented is dropped, valid stays low, and the engine and the running sum stand still, so
-the weight word, cal_done and a prepared word are kept. The frame slots keep counting. A
-calibration that pd cuts starts again from A+ once pd falls.
+pd passes two flip-flops and acts from the third p1 edge. That edge drops a frame in progress or
+not yet presented, sets the six controls low and makes a cut calibration ask again. From the next
+edge every clock of the logic stops behind one clock gate, except the pd and cal_start
+synchronisers and the 3-bit slot counter, so the weight word, cal_done and a prepared word are kept
+and valid stays low. When pd falls the first frame starts 1 to 8 periods after the first edge that
+sees it low, and a cut calibration starts again from A+. A calibration request in power-down
+clocks the logic for one edge, so it is kept.
 
 The cocotb bench (`tests/logic/`, run by the logic_sim bench) drives the RTL with decisions from the
 error model on six parameter sets (stage gains 1.78 to 1.82, DAC steps within 1 %, offsets of 15 mV,
@@ -248,13 +251,13 @@ ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
 | logic_bench | 0 failures | 0 | tt | RTL | logic_sim | met |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL | logic_sim | met |
 | logic_violations | 0 | 0 | slow and fast | flow | logic_flow | met |
-| logic_setup_slack | at least 0 ns | 99.340 ns | slow and fast, 5 % derate | flow | logic_flow | met |
-| logic_hold_slack | at least 0 ns | 0.114 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| logic_setup_slack | at least 0 ns | 99.485 ns | slow and fast, 5 % derate | flow | logic_flow | met |
+| logic_hold_slack | at least 0 ns | 0.098 ns | slow and fast, 5 % derate | flow | logic_flow | met |
 | sndr_stretch | at least 60 dB (stretch) | 60.53 dB | ss, 125 C | model | model | met |
 | inl_stretch | at most 1 LSB (stretch) | 0.177 LSB | -40 and 125 C | model | model | met |
 | pd_current (own row) | at most 1 uA | 0.0207 uA (11.5 uA at ff, 125 C, not a row) | tt | extracted stages, other blocks schematic | wake | met |
 | wake (own row) | at most 10 us | 0.569 / 0.694 / 0.569 us | tt / ss / ff | extracted stages, other blocks schematic | wake | met |
-| logic area (own stretch row and goal) | at most 30,000 um2 | 44,625 um2 (4,577 cells) | tt | flow | logic_flow | missed, in signoff/pending |
+| logic area (own stretch row and goal) | at most 30,000 um2 | 45,442 um2 (4,617 cells) | tt | flow | logic_flow | missed, in signoff/pending |
 
 The drawn stage alone (signoff/mdac.toml) passes DRC in both decks, LVS and the extraction check,
 and gives the same ota_dc_gain figures; its run ends in SIGNOFF PASS. signoff/gilt_radix.toml ends
@@ -279,8 +282,8 @@ on the three tt samples. Every run codes the -0.59 V level as 8 and the +0.59 V 
 the offset is removed, and in every run the logic's codes equal the product code of their records
 under the word on its trim pins. adc_core draws 1.04 mW at ss and 3.33 mW at ff in the same runs.
 The logic's power is not in these figures, because it runs under d_cosim. The flow reports
-0.0708 mW for it at tt with the switching activity of normal frames, and 0.0474 mW with pd high and
-p1 running. The model gives 60.38 dB at tt and 125 C and 60.32 dB at ff and 125 C.
+0.0785 mW for it at tt with the switching activity of normal frames, and 0.0086 mW with pd high and
+p1 running (see the note on the logic in power-down). The model gives 60.38 dB at tt and 125 C and 60.32 dB at ff and 125 C.
 
 ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
 a comparator, with Tian's probe at the gates of the input pair, of the CMFB sinks and of each

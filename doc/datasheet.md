@@ -168,8 +168,8 @@ trimmed at 25 C.
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
 | adc_core: both stages, comparators, bias, ctrl and its control gates | 1.80 mW | extracted stages, other blocks schematic, mean supply power over nine conversions (convert) |
-| logic at 4 MHz, normal frames | 0.071 mW | report_power of the routed logic at the typical Liberty, with the switching activity of its netlist simulated over 200 frames of random decisions (logic_flow) |
-| total | 1.87 mW | |
+| logic at 4 MHz, normal frames | 0.079 mW | report_power of the routed logic at the typical Liberty, with the switching activity of its netlist simulated over 200 frames of random decisions (logic_flow) |
+| total | 1.88 mW | |
 
 The logic runs under d_cosim in the transistor runs and draws no supply current there, so its
 share comes from the flow. adc_core draws 1.04 mW at ss (1.62 V, -40 C) and 3.33 mW at ff (1.98 V,
@@ -184,10 +184,11 @@ frame and keeps its words.
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
 | adc_core | 0.021 uA (0.037 uW) | extracted stages, other blocks schematic, mean supply current over the last 5 us of a 10.5 us power-down (wake) |
-| logic, p1 running | 0.047 mW | report_power with the switching activity of a power-down simulation of the routed netlist (logic_flow) |
+| logic, p1 running | 0.0086 mW | report_power with the switching activity of a power-down simulation of the routed netlist (logic_flow) |
 
-The logic's clock tree and sequencer keep running in power-down, so its share is two thirds of its
-power in normal frames. A pd that stops p1 at the logic as well would remove it.
+In power-down only the logic's pd and cal_start synchronisers, its slot counter and one clock gate
+stay on p1, and every other clock of the logic stops. Most of what is left is the slot counter's
+logic feeding the stopped blocks.
 
 ## Logic
 
@@ -197,10 +198,10 @@ The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`), time
 | Figure | Limit | Value |
 |---|---|---|
 | routing and antenna violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | 99.340 ns |
-| worst hold slack, slow and fast | at least 0 ns | 0.114 ns |
-| standard cells | | 4,577 |
-| cell area | 30,000 um2 (a goal of ours, missed) | 44,625 um2 |
+| worst setup slack, slow and fast | at least 0 ns | 99.485 ns |
+| worst hold slack, slow and fast | at least 0 ns | 0.098 ns |
+| standard cells | | 4,617 |
+| cell area | 30,000 um2 (a goal of ours, missed) | 45,442 um2 |
 
 The cocotb bench (logic_sim) counts no failure in its checks of the weight word and the codes
 against the bit-true product code, and the reset test finds no unknown output. The weights of a
