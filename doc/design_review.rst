@@ -281,8 +281,8 @@ project's root.
 * Finding 10. CI: the offsets measured by the calibration are +3.75, -2.50 and +0.75 LSB on the
   three tt samples, and every run codes -0.59 V as 8 and +0.59 V as 1015 after removal.
 * Finding 11. CI of commit 44ba81f took 972 s on 8 cores and 6,776 CPU-s, which makes at least 57
-  minutes on 2 cores against a limit of 120. The 2-core run was not made for this commit (commit
-  11d66f9 took 2,207 s with ``taskset -c 0,1``). One nominal convert run at tt with its model block
+  minutes on 2 cores against a limit of 120. With ``taskset -c 0,1`` the CI run of commit c866b6a,
+  which has the same benches, took 3,516 s. One nominal convert run at tt with its model block
   runs takes about 430 CPU-s (README, run time).
 * Finding 12. CI: model_agreement of 0.0903, 0.0831 and 0.1646 LSB RMS at tt, ss and ff, both
   sides decoded with the nominal radix and without offset removal or line fit. The model's radices
@@ -327,11 +327,13 @@ project's root.
 * Finding 22. CI: pd_current of 0.0207 uA at tt (0.0094 uA at ss, 11.5 uA at ff and 125 C, nearly
   all of it leakage of ctrl's short gates), from the transient with both clocks running, and a
   wake-up of 0.569 / 0.694 / 0.569 us at tt / ss / ff. The logic draws 0.0086 mW with pd high and
-  p1 running, from report_power with the activity of a power-down simulation (logic_flow); every
+  p1 running, from report_power with the activity of a power-down simulation (logic_flow, CI of
+  587807d); every
   clock but the synchronisers' and the slot counter's stops. The wake_code bench (outside CI, tt) put the first valid
   code 4.2 us after pd fell, with the same code and code value as before power-down.
 * Finding 23. CI of commit 44ba81f: 972 s wall and 6,776 CPU-s on 8 cores, against 1,356 s and
-  8,880 CPU-s before. The README's run-time table gives each bench's CPU time.
+  8,880 CPU-s before; 3,516 s on 2 cores for commit c866b6a; 7,315 CPU-s for commit 587807d, whose
+  logic stops its clocks in power-down. The README's run-time table gives each bench's CPU time.
 * Finding 24. The note on the OTA noise has the table by device group at ss and 125 C before and
   after the change (``signoff sim signoff/gilt_radix.toml ota_noise --corner ss --at temp=125``).
   The boosters were 56 % of the noise power, the sinks and CMFB sinks 31 %. After the change, CI:

@@ -226,7 +226,8 @@ valid after pd falls with the last one before it. See the note on power-down.
 ## Results
 
 Every row, with the figure, the run that made it and where it comes from. Each figure is from the
-CI run of commit 44ba81f (`.ci/run` on a fresh clone with an empty HOME, see Run time), and
+CI run of commit 44ba81f (`.ci/run` on a fresh clone with an empty HOME, see Run time), the logic's
+from the CI run of 587807d, whose other figures equal those of 44ba81f, and
 `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means the drawn
 MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias and
 ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix both,
@@ -306,7 +307,7 @@ or nearly, so the estimates add up to less than the CI run measured.
 | convert, nominal, with the model's block runs | 337 (tt) | 3 | 1,011 |
 | convert, mismatch sample, no model | 240 (tt, from a run of the nominal and two samples, 816 CPU-s) | 3 | 720 |
 | model, block runs at 25 C and at the row's temperature | 206 (ss, 125 C) | 6, and 1 for the fault ota_current | 1,442 |
-| logic_flow | 1,004 (CI) | 1 | 1,004 |
+| logic_flow | 1,364 (CI of 587807d) | 1 | 1,364 |
 | wake | 152 / 179 / 133 (tt / ss / ff, on the stage before the quieter OTA) | 3 | 464 |
 | comp_offset | 4.7 (tt, nominal) | 90 | 423 |
 | ota_gain | 45.8 (tt) | 3 in each configuration | 275 |
@@ -315,19 +316,22 @@ or nearly, so the estimates add up to less than the CI run measured.
 | logic_sim | 67 | 1, and 1 for the fault logic_weight_order | 134 |
 | bias_startup | 6.9 (tt) | 3, and 3 for the fault no_startup | 41 |
 | DRC, LVS and extraction of the stage, its LVS fault, the builds and pytest | | | about 100 |
-| sum of the estimates | | | 6,030 |
+| sum of the estimates | | | 6,390 |
 
 The model's block runs take 125 to 151 CPU-s at one temperature in CI (the block_cpu_s figures of
 the model bench). Each of the six model runs and three nominal convert runs now makes its own sets,
 15 sets where the shared folder of the earlier runs made 9, which costs about 800 CPU-s more. The
-CPU time of CI still fell from 8,880 CPU-s (fresh clone of 1892a22) to 6,776, because the
-smaller logic's flow takes 1,004 CPU-s instead of 2,953. On a 2-core machine 6,776 CPU-s make at
-least 57 minutes of the 120 that CI allows; the run on 2 cores was not made.
+CPU time of CI still fell from 8,880 CPU-s (fresh clone of 1892a22) to 6,776 and then 7,315 with
+the logic's clocks stopped in power-down, because the smaller logic's flow takes 1,004 to 1,364
+CPU-s instead of 2,953. On 2 cores (`taskset -c 0,1`) CI took 3,516 s, 59 minutes of the 120 that
+CI allows.
 
 Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
+| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run below) | 1,300 s wall (21.7 min), 7,315 CPU-s, the same figures but the logic's (logic clocks stopped in power-down) | fresh clone of 587807d, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,516 s wall (58.6 min), 6,932 CPU-s, the same figures | fresh clone of c866b6a, empty HOME |
 | `.ci/run` on 8 cores | 1,026 s wall (17.1 min), 7,214 CPU-s, the same figures and the logic_area row | fresh clone of c866b6a, empty HOME |
 | `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s | fresh clone of 1892a22, empty HOME |
 | `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s | fresh clone of cb6fff9, empty HOME |

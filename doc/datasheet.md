@@ -193,7 +193,9 @@ logic feeding the stopped blocks.
 ## Logic
 
 The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`), timed at the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate and p1 at 250 ns.
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate and p1 at 250 ns. The
+logic's figures here and in the power tables are from the CI run of commit 587807d, whose other
+figures equal those of 44ba81f.
 
 | Figure | Limit | Value |
 |---|---|---|

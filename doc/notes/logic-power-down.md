@@ -93,3 +93,7 @@ run takes 56 CPU-s.
 - With the stock clock tree options the power-down figure was 12.5 uW (run 5), because the tree
   balanced the ungated synchronisers and slots against the gated trees with 18 delay buffers on
   p1, which kept switching. The tree is now built without that balancing (run 6, 8.6 uW).
+
+The CI run of 587807d (`.ci/run` on a fresh clone, 6 cores) gave the figures of run 6 again:
+0.0785 mW in normal frames, 0.00861 mW in power-down, 45,442 um2, setup slack 99.485 ns and hold
+slack 0.098 ns, with the flow at 545 s wall and 1,364 CPU-s.
