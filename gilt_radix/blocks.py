@@ -15,7 +15,7 @@ from .model import CARRY, DAC_STEP, Stage
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # CLOCKS AND LEVELS
-# p1 and p2 as the convert testbench drives them
+# p1 and p2 as the transfer and convert testbenches drive them
 PERIOD_NS = 250.0
 P1_FALL_NS = 120.0
 P2_RISE_NS = 130.0
@@ -26,8 +26,6 @@ VIN_STEP_NS = 135.0     # the input moves early in p2, when stage A holds its sa
 VIN_EDGE_NS = 5.0
 READ_BEFORE_NS = 3.0    # residues are read this long before their amplify phase ends
 VCM = 0.6
-VREFP = 0.72
-VREFN = 0.08
 
 # STAGE TRANSFER
 WARM_UP = 2             # periods before the first point, for the CMFB and the held charges
