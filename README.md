@@ -330,6 +330,7 @@ Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
+| `.ci/run` on 8 cores | 1,011 s wall (16.8 min), 7,204 CPU-s, the figures of 587807d | fresh clone of 75f9747, empty HOME |
 | `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run below) | 1,300 s wall (21.7 min), 7,315 CPU-s, the same figures but the logic's (logic clocks stopped in power-down) | fresh clone of 587807d, empty HOME |
 | `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,516 s wall (58.6 min), 6,932 CPU-s, the same figures | fresh clone of c866b6a, empty HOME |
 | `.ci/run` on 8 cores | 1,026 s wall (17.1 min), 7,214 CPU-s, the same figures and the logic_area row | fresh clone of c866b6a, empty HOME |
