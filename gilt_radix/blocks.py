@@ -111,12 +111,6 @@ def cell_sources(netlist_path):
     return sources
 
 
-def defined_cells(netlist_path):
-    with open(netlist_path) as handle:
-        return {match.group(1).lower() for match in
-                re.finditer(r"(?mi)^\.subckt\s+(\S+)", handle.read())}
-
-
 def _expand(path, listed, seen):
     """Lines of a project file with each .include resolved: a cell that the netlist already
     defines is dropped, any other project file is written out in place."""
@@ -147,7 +141,7 @@ def bench_deck(bench, header, netlist_path):
     netlist in place of the deck's own cell includes, and the levels above the listed cells
     (adc_core) and any bench fragment written out."""
     path = os.path.join(ROOT, "benches", bench + ".sp")
-    lines = _expand(path, defined_cells(netlist_path), set())
+    lines = _expand(path, set(cell_sources(netlist_path)), set())
     text = "\n".join([lines[0], f".include {header}", f".include {netlist_path}"] + lines[1:])
     return text.replace("$ROOT", ROOT) + "\n"
 
