@@ -16,10 +16,13 @@ $(BUILD)/rtl/logic: $(wildcard rtl/*.sv)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s gilt_radix_logic -o $@ $^
 
-layout: $(BUILD)/layout/mdac.gds
+# every drawn block: each has its own script in layout/
+DRAWN := $(filter mdac comparator bias ctrl adc_core,$(basename $(notdir $(wildcard layout/*.py))))
 
-$(BUILD)/layout/mdac.gds: $(wildcard layout/*.py)
-	$(LAYOUT_PYTHON) layout/mdac.py $@
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # Magic's netlist, then equal fingers merged for the simulations
 extracted: $(BUILD)/merged/mdac.spice
