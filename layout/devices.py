@@ -395,35 +395,39 @@ def _coords(box):
 
 # RESISTOR
 
-def res_high_po_0p35(layout, l):
-    """sky130_fd_pr__res_high_po_0p35 with body length l (um), drawn vertically as its own cell.
+def res_high_po(layout, w, l, model="res_high_po"):
+    """sky130_fd_pr__res_high_po of width w and body length l (um), drawn vertically as its own cell.
 
+    Each head holds as many 0.19 x 2.0 licon slots as fit across the poly at a 0.52 space.
     Returns (cell, terminals) with terminals {"a" (bottom head), "b" (top head)} -> db.DBox of the
     met1 pads in um, lower left corner of the cell at the origin.
     """
-    body, width, head = nm(l), 350, 2160
-    slot, slot_width = 2000, 190
+    body, width, head = nm(l), nm(w), 2160
+    slot, slot_width, slot_space = 2000, 190, 520
     drawing = Drawing()
     total = body + 2 * head
     drawing.add("poly", 0, 0, width, total)
     drawing.add("poly_res", 0, head, width, head + body)
     drawing.add("psdm", -IMPLANT, -IMPLANT, width + IMPLANT, total + IMPLANT)
     drawing.add("npc", -95, -95, width + 95, total + 95)
-    rpm_side = (1270 - width) // 2
+    rpm_side = max((1270 - width) // 2, 200)
     drawing.add("rpm", -rpm_side, -200, width + rpm_side, total + 200)
     terminals = {}
     half = CONTACT // 2
-    x = (width - slot_width) // 2
+    slots = (width + 100 - slot_width) // (slot_width + slot_space) + 1
+    first = snap((width - slots * slot_width - (slots - 1) * slot_space) // 2)
     for key, start in (("a", (head - slot) // 2), ("b", head + body + (head - slot) // 2)):
-        drawing.add("licon", x, start, x + slot_width, start + slot)
+        for index in range(slots):
+            x = first + index * (slot_width + slot_space)
+            drawing.add("licon", x, start, x + slot_width, start + slot)
         drawing.add("li1", 0, start - LI_END, width, start + slot + LI_END)
-        centre = width // 2
+        centre = snap(width // 2)
         mcons = db.Box(centre - half, start, centre + half, start + slot)
         _cut_array(drawing, "mcon", mcons, CONTACT, MCON_SPACE)
         rows = _row(start, start + slot, CONTACT, MCON_SPACE)
         terminals[key] = drawing.add("met1", centre - half - MET1_END, rows[0] - MET1_END,
                                      centre + half + MET1_END, rows[-1] + CONTACT + MET1_END)
-    name = _name("res_high_po_0p35", "l", l)
+    name = _name(model, "w", w, "l", l)
     shift = db.Trans(db.Vector(-drawing.bbox().left, -drawing.bbox().bottom))
     result = {key: um(box.transformed(shift)) for key, box in terminals.items()}
     if layout.has_cell(name):
@@ -431,3 +435,8 @@ def res_high_po_0p35(layout, l):
     cell = layout.create_cell(name)
     drawing.insert(layout, cell, shift)
     return cell, result
+
+
+def res_high_po_0p35(layout, l):
+    """sky130_fd_pr__res_high_po_0p35 with body length l (um); see res_high_po."""
+    return res_high_po(layout, 0.35, l, "res_high_po_0p35")
