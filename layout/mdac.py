@@ -20,16 +20,31 @@ from layers import LABEL_PURPOSE, LAYERS, label, layer  # noqa: E402
 # FLOORPLAN
 # From the bottom: the OTA with its CMFB switches, channel 1, the switch row, channel 2, the array.
 # The switch row and the array share their left edge and sit centred on the OTA's axis.
-CHANNEL_1 = 9.0
+CHANNEL_1 = 9.0        # above the port band
 CHANNEL_2 = 7.5
 SUPPLY_STRAP = 1.2      # met3, outside the blocks: vss on the left, vdd on the right
 STRAP_GAP = 1.0
 
+# PORT BAND
+# Every port runs out on a met4 row to the left edge, in a band at the bottom of channel 1, so that
+# the core reaches the stage from outside. The analog rows lie next to the OTA and the control rows
+# above them. vss rows part the outputs, the inputs from the other stage, the rest and the controls.
+BAND_ROWS = ["outp", "outn", "vss", "inp", "inn", "vss", "auxp", "auxn", "vrefp", "vrefn", "vcm", "vtop",
+             "ibias", "vss", "ps", "psd", "selin", "selaux", "zero", "dacp", "dacn", "vss"]
+BAND_PITCH = 0.8
+BAND_ROW = 0.4
+BAND_START = 0.8        # first row over the OTA's top edge
+BAND = BAND_START + len(BAND_ROWS) * BAND_PITCH
+OTA_SIDE = ["outp", "outn", "vcm", "ps", "ibias"]    # reached on their risers from the OTA
+
+# sp and sn leave channel 2 on met4 rows, as offsets from the switch row's top edge
+SENSE_ROWS = {"sp": 3.55, "sn": 5.25}
+
 # CHANNEL 1
 # met3 tracks from the OTA's pins to the switch row's, as offsets from the OTA's top edge
-TRACKS_1 = {"vcm": 1.0, "ps": 2.0, "outp": 3.0}
-INPUT_JOG = 4.8         # met4 from the top-plate columns to the OTA's inputs
-CMFB_JOG = 7.0          # met4 from the cmfb column to the OTA's cmfb pin
+TRACKS_1 = {"vcm": BAND + 1.0, "ps": BAND + 2.0, "outp": BAND + 3.0}
+INPUT_JOG = BAND + 4.8  # met4 from the top-plate columns to the OTA's inputs
+CMFB_JOG = BAND + 7.0   # met4 from the cmfb column to the OTA's cmfb pin
 
 # CHANNEL 2
 # offsets from the switch row's top edge
@@ -109,7 +124,7 @@ class Stage:
         caps, cap_pins = capacitors.draw(layout)
         amp_box, row_box, cap_box = amp.dbbox(), row.dbbox(), caps.dbbox()
         row_x = -row_box.width() / 2
-        row_y = amp_box.top + CHANNEL_1
+        row_y = amp_box.top + BAND + CHANNEL_1
         cap_y = row_y + row_box.height() + CHANNEL_2
         self.place(amp, 0, 0)
         self.place(row, row_x, row_y)
@@ -118,6 +133,23 @@ class Stage:
         row_pins = self.moved(row_pins, row_x, row_y)
         cap_pins = self.moved(cap_pins, row_x, cap_y)
         amp_top, row_bottom, row_top, cap_bottom = amp_box.top, row_y, row_y + row_box.height(), cap_y
+
+        # PORT BAND
+        # The vss strap's outer edge is the stage's left edge.
+        edge = min(amp_box.left, row_x) - STRAP_GAP - SUPPLY_STRAP
+        for index, net in enumerate(BAND_ROWS):
+            y = amp_top + BAND_START + index * BAND_PITCH
+            if net == "vss":
+                self.box("met4", edge, y - BAND_ROW / 2, amp_box.right - 1.0, y + BAND_ROW / 2)
+                self.stack(edge + SUPPLY_STRAP / 2, y, "met3", "met4", BAND_ROW)
+                continue
+            pins = amp_pins if net in OTA_SIDE else row_pins
+            pin = self.pick(pins, net, edge="top" if net in OTA_SIDE else "bottom")
+            x = pin.center().x
+            self.riser(pin, y)
+            self.stack(x, y, "met2", "met4", BAND_ROW)
+            self.box("met4", edge, y - BAND_ROW / 2, x + BAND_ROW / 2, y + BAND_ROW / 2)
+            self.mark(net, "met4", db.DBox(edge, y - BAND_ROW / 2, edge + 2 * BAND_ROW, y + BAND_ROW / 2))
 
         # CHANNEL 1
         for net, offset in TRACKS_1.items():
@@ -161,11 +193,19 @@ class Stage:
                                             x + COLUMN / 2, cap_bottom + 1.0))
 
         # CHANNEL 2
+        wires = {}
         for net in DIRECT:
             high = self.pick(row_pins, net, edge="top")
             low = self.pick(cap_pins, net, near=high.center().x)
-            self.mark(net, "met2", self.box("met2", min(low.left, high.left), high.bottom,
-                                            max(low.right, high.right), low.top))
+            wires[net] = self.box("met2", min(low.left, high.left), high.bottom, max(low.right, high.right), low.top)
+            if net not in SENSE_ROWS:
+                self.mark(net, "met2", wires[net])
+
+        for net, offset in SENSE_ROWS.items():
+            x, y = wires[net].center().x, row_top + offset
+            self.stack(x, y, "met2", "met4", BAND_ROW)
+            self.box("met4", edge, y - BAND_ROW / 2, x + BAND_ROW / 2, y + BAND_ROW / 2)
+            self.mark(net, "met4", db.DBox(edge, y - BAND_ROW / 2, edge + 2 * BAND_ROW, y + BAND_ROW / 2))
 
         for net, offset in (("topn", TOPN_JOG), ("topp", TOPP_JOG)):
             pin = self.pick(row_pins, net, edge="top")
