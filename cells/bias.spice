@@ -54,7 +54,4 @@ xp_ota_a_off iota_a pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xp_ota_b_off iota_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_cmp_a_off icmp_a pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_cmp_b_off icmp_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOADS
-cw_vbn vbn vss 20f  $ wire, to ten mirror gates
 .ends
