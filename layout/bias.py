@@ -18,7 +18,7 @@ KINDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
 # DEVICES
 # name: kind, w, l, fingers, drain, gate, source, body
-UNIT = ("n", 6, 2, 2)
+UNIT = ("n", 6, 2, 1)
 DEVICES = {
     "xn_unit": UNIT + ("vbn", "vbn", "vss", "vss"),
     **{f"xn_quad{index}": UNIT + ("vbp", "vbn", "degen", "vss") for index in range(1, 5)},
