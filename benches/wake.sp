@@ -49,14 +49,16 @@ xcore vdd 0 vinp vinn vrefp vrefn vcm p1 p2 sel_in zero_a zero_b force_a force_b
 .options klu
 
 .save i(vdd) v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b)
-.save @m.xcore.xbias.xn_unit.msky130_fd_pr__nfet_01v8[id]
+.save v(xcore.xbias.degen)
 
 .control
 set num_threads=1
 tran 10n 26.8u
 
 * PROBES
-let bias = @m.xcore.xbias.xn_unit.msky130_fd_pr__nfet_01v8[id]
+* The core current is read as the voltage across xr_degen, a labelled net of the drawn bias. The
+* resistor is linear, so the voltage is within 2 % of its steady value exactly when the current is.
+let bias = v(xcore.xbias.degen)
 let cm_a = (v(xcore.outp_a) + v(xcore.outn_a))/2
 let cm_b = (v(xcore.outp_b) + v(xcore.outn_b))/2
 let pd_fall = 14.8u
@@ -129,8 +131,8 @@ end
 let wake_us = 1e6*(wake - pd_fall)
 let wake_bias_us = 1e6*(bias_settled - pd_fall)
 let wake_cm_us = 1e6*(cm_settled - pd_fall)
-let bias_ua = 1e6*bias_steady
-echo "bias_ua = $&bias_ua"
+let degen_mv = 1e3*bias_steady
+echo "degen_mv = $&degen_mv"
 echo "wake_bias_us = $&wake_bias_us"
 echo "wake_cm_us = $&wake_cm_us"
 if wake < run_end - 2u

@@ -10,7 +10,7 @@ DECK = ROOT / "benches" / "wake.sp"
 
 # The bench's probes, replaced by the nodes of a synthetic circuit.
 PROBES = {
-    "@m.xcore.xbias.xn_unit.msky130_fd_pr__nfet_01v8[id]": "v(bias_probe)",
+    "v(xcore.xbias.degen)": "v(bias_probe)",
     "v(xcore.outp_a)": "v(outp_a)",
     "v(xcore.outn_a)": "v(outn_a)",
     "v(xcore.outp_b)": "v(outp_b)",
@@ -52,13 +52,14 @@ def stage(name, level, tau, offset="0"):
 
 
 def bias(tau):
-    return [f"bbias bias_probe 0 v = 10u*{ON} - 10u*{AWAY.format(tau=tau)}"]
+    """The voltage across the degeneration resistor, 72 mV while the core runs."""
+    return [f"bbias bias_probe 0 v = 72m*{ON} - 72m*{AWAY.format(tau=tau)}"]
 
 
 def test_known_wake_up(tmp_path):
     figures, output = run(tmp_path, bias("1u") + stage("a", 0.6, "2u") + stage("b", 0.55, "1u"))
     assert figures["pd_current_ua"] == pytest.approx(0.5, rel=0.01), output
-    assert figures["bias_ua"] == pytest.approx(10, rel=0.01)
+    assert figures["degen_mv"] == pytest.approx(72, rel=0.01)
 
     # 2 % after tau ln 50, 5 mV of 100 mV after tau ln 20, late by one period at most
     assert figures["wake_bias_us"] == pytest.approx(math.log(50), abs=0.02)
