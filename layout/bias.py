@@ -18,6 +18,8 @@ KINDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
 # DEVICES
 # name: kind, w, l, fingers, drain, gate, source, body
+# A mirror unit is one 6 um finger, as in the schematic. Two fingers of 3 um raised the extracted core
+# current by 4 %, because the model's narrow-width terms then apply.
 UNIT = ("n", 6, 2, 1)
 DEVICES = {
     "xn_unit": UNIT + ("vbn", "vbn", "vss", "vss"),
@@ -67,44 +69,48 @@ SEGMENTS = [
 RES_WIDTH = 1
 
 # FLOORPLAN
-# The mirror row on top: every unit of the mirrors interdigitated with a dummy at each end, the unit
-# in the middle of the quad and each output pair about the middle.
+# From the top: the mirror row, channel 1, the PMOS row, channel 0, the NMOS row and the resistors.
+# The mirror row holds every unit of the mirrors interdigitated with a dummy at each end, the unit in
+# the middle of the quad and each output pair about the middle.
 MIRROR_ROW = ["dummy", "xn_ota_a1", "xn_cmp_a", "xn_ota_a2", "xn_sink1", "xn_quad1", "xn_quad2", "xn_unit",
               "xn_quad3", "xn_quad4", "xn_sink2", "xn_ota_b2", "xn_cmp_b", "xn_ota_b1", "dummy"]
-# Below the channel, NMOS on the vss side and PMOS on the vdd side, the PMOS pair in its middle.
-DEVICE_ROW = ["xn_sense", "xn_kick", "xn_off", "xn_sense_off", "xn_top_off", "xpd_inv_n", "xn_replica",
-              "xn_follow1", "xn_follow2",
-              "xpd_inv_p", "xp_weak_en", "xp_weak", "xp_off", "xp_ota_a_off", "xp_cmp_a_off", "xp_mirror",
-              "xp_diode", "xp_top", "xp_cmp_b_off", "xp_ota_b_off"]
+PMOS_ROW = ["xpd_inv_p", "xp_weak_en", "xp_weak", "xp_off", "xp_ota_a_off", "xp_cmp_a_off", "xp_mirror",
+            "xp_diode", "xp_top", "xp_cmp_b_off", "xp_ota_b_off"]
+NMOS_ROW = ["xn_sense", "xn_kick", "xn_off", "xn_sense_off", "xn_top_off", "xpd_inv_n", "xn_replica",
+            "xn_follow1", "xn_follow2"]
 
-# Channel tracks from the mirror row down
-TRACKS = ["degen", "vbp", "vbn", "iota_a", "icmp_a", "icmp_b", "iota_b", "vtop", "vgate", "sense",
-          "weak_supply", "pd_b", "pd", "vdd", "vss"]
+# Tracks of each channel from the top down
+TRACKS = {
+    1: ["degen", "vbp", "vbn", "iota_a", "icmp_a", "icmp_b", "iota_b", "vtop", "vgate", "sense",
+        "weak_supply", "pd_b", "pd", "vss"],
+    0: ["vbn", "vbp", "sense", "vgate", "pd_b", "pd", "vtop", "vdd"],
+}
+JOINS = ["vbn", "vbp", "sense", "vgate", "pd_b", "pd", "vtop"]     # across the PMOS row
 
-# Ports off the supplies: (net, device whose terminal the stub rises from or passes, terminal, edge)
+# Ports off the supplies: (net, device the stub passes, terminal it lands on, edge)
 PORTS = [("iota_a", "xn_ota_a1", "d", "top"), ("icmp_a", "xn_cmp_a", "d", "top"),
          ("iota_b", "xn_ota_b1", "d", "top"), ("icmp_b", "xn_cmp_b", "d", "top"),
-         ("vtop", "xn_follow1", "s", "bottom"), ("pd", "xp_weak", None, "bottom")]
+         ("vtop", "xn_follow1", "s", "bottom"), ("pd", "xn_follow2", None, "bottom")]
 PROBED = ["vbn", "vbp", "degen"]
 
 # WIRING (nm)
 GAP = 600               # cell to cell in a row
-WELL_GAP = 1600         # NMOS to PMOS
 STRAP = 1200            # met3 supply straps
-EDGE = 2400             # strap inner edge to the first cell
+EDGE = 1800             # strap inner edge to the first cell
 WIRE = 280              # met2 riser
 PORT_WIRE = 400         # met2 port stub
+PORT_LENGTH = 800
 SPACE = 140
 TRACK = 300
 TRACK_PITCH = 500
 TRACK_MARGIN = 400
 VIA = 150
 VIA_END = 160
+PAD_END = 85            # met1 past a via, along the landing
 STEP = 420              # riser pitch when one moves aside
 RES_PITCH = 2240        # rpm width and spacing
 RES_ROW_GAP = 1200
 MARGIN = 800            # top and bottom rows to the edges
-VREF_SHIFT = 700        # the vref riser beside the degen riser
 
 
 def nm(value):
@@ -133,21 +139,29 @@ class Bias:
 
     # ROWS
 
-    def row(self, names, x0, gate):
-        """Cells of one row packed from x0. Returns [item] with x and width (nm)."""
-        items, x, previous = [], x0, None
-        for index, name in enumerate(names):
+    def row(self, names, gate):
+        """Cells of one row packed from x = 0. Returns [item] with x and width (nm)."""
+        items, x = [], 0
+        for name in names:
             kind, w, l, fingers = DEVICES[name][:4]
             cell, terms = devices.mosfet(self.layout, KINDS[kind], w, l, fingers, gate=gate,
                                          tie=DEVICES[name][6] == DEVICES[name][7])
-            if previous is not None:
-                x += WELL_GAP if kind != previous else GAP
             width, height = nm(cell.dbbox().width()), nm(cell.dbbox().height())
-            items.append({"name": name, "index": index, "cell": cell, "terms": terms, "kind": kind, "x": x,
+            items.append({"name": name, "cell": cell, "terms": terms, "kind": kind, "x": x,
                           "width": width, "height": height})
-            x += width
-            previous = kind
+            x += width + GAP
         return items
+
+    @staticmethod
+    def span(items):
+        return items[-1]["x"] + items[-1]["width"] - items[0]["x"]
+
+    @staticmethod
+    def shift(items, dx, y=None):
+        for item in items:
+            item["x"] += dx
+            if y is not None:
+                item["y"] = y
 
     def terminal(self, item, key):
         return box_nm(item["terms"][key]).moved(item["x"], item["y"])
@@ -160,38 +174,46 @@ class Bias:
     # RISERS
 
     def clear(self, net, box):
-        grown = box.enlarged(SPACE - 1, SPACE - 1)
-        return all(other == net or not grown.overlaps(shape) for other, shape in self.risers)
-
-    def riser(self, net, x, low, high, width=WIRE, check=True):
-        box = db.Box(x - width // 2, low, x + width // 2, high)
-        if check and not self.clear(net, box):
-            raise RuntimeError(f"the {net} riser at x = {x / 1000} meets another net")
-        self.risers.append((net, box))
-        self.box("met2", box)
-        return box
+        """No met2 within the spacing, unless it is of the same net on the same axis."""
+        grown = box.enlarged(SPACE, SPACE)
+        return all(not grown.overlaps(shape) or (other == net and shape.center().x == box.center().x)
+                   for other, shape in self.risers)
 
     def via(self, net, x, y):
+        if (net, x, y) in self.vias:
+            return
         half = VIA // 2
         self.box("via", db.Box(x - half, y - half, x + half, y + half))
         self.vias.append((net, x, y))
 
-    def land(self, net, landing, fixed=False):
-        """Riser from a met1 landing to the net's track, as near its centre as another net allows."""
-        track = self.track_y[net]
-        y = landing.center().y
-        centre = landing.center().x // 5 * 5
-        reach = (landing.width() - VIA) // 2 - 85
-        offsets = [0] if fixed else [0] + [sign * step for step in range(STEP, max(reach, 0) + 1, STEP) for sign in (1, -1)]
-        for offset in offsets:
-            x = centre + offset
-            box = db.Box(x - WIRE // 2, min(y, track) - VIA_END, x + WIRE // 2, max(y, track) + VIA_END)
+    def riser(self, net, xs, low, high, stops, width=WIRE):
+        """A met2 riser from low to high at the first x of xs that keeps clear of other nets, with a
+        via at every height in stops. Returns its box."""
+        for x in xs:
+            x = x // 5 * 5
+            box = db.Box(x - width // 2, low, x + width // 2, high)
             if self.clear(net, box):
-                self.riser(net, x, box.bottom, box.top, check=False)
-                self.via(net, x, y)
-                self.via(net, x, track)
-                return x
-        raise RuntimeError(f"no room for a {net} riser from {landing}")
+                self.risers.append((net, box))
+                self.box("met2", box)
+                for y in stops:
+                    self.via(net, x, y)
+                return box
+        raise RuntimeError(f"no room for a {net} riser from {low / 1000} to {high / 1000} um")
+
+    @staticmethod
+    def along(landing, fixed=False):
+        """Riser positions on a met1 landing, from its centre outwards."""
+        centre = landing.center().x
+        if fixed:
+            return [centre]
+        reach = (landing.width() - VIA) // 2 - PAD_END
+        return [centre] + [centre + sign * step for step in range(STEP, max(reach, 0) + 1, STEP) for sign in (1, -1)]
+
+    def land(self, net, channel, landing, fixed=False):
+        """Riser from a met1 landing to the net's track, as near the landing's centre as other nets allow."""
+        track = self.track_y[channel, net]
+        y = landing.center().y
+        self.riser(net, self.along(landing, fixed), min(y, track) - VIA_END, max(y, track) + VIA_END, [y, track])
 
     # DRAWING
 
@@ -205,67 +227,101 @@ class Bias:
             cell, pads = devices.res_high_po(layout, RES_WIDTH, length)
             segments.append((name, cell, pads, left, right))
         longest = max(nm(cell.dbbox().height()) for _, cell, _, _, _ in segments)
-
-        # DEVICE ROW
-        # The stack of resistors sits under the left of the row, its right pads under xn_replica, so
-        # that the vref and degen risers pass up through that device.
-        row = self.row(DEVICE_ROW, 0, "top")
-        replica = next(item for item in row if item["name"] == "xn_replica")
-        pad_x = replica["x"] + replica["width"] // 2 - 1200
-        shift = max(0, left_edge + longest - pad_x)
-        for item in row:
-            item["x"] += shift
-        pad_x += shift
-
         stack_top = MARGIN + len(segments) * RES_PITCH
-        row_y = stack_top + RES_ROW_GAP
-        for item in row:
-            item["y"] = row_y
-        row_top = row_y + max(item["height"] for item in row)
 
-        # CHANNEL
-        channel = row_top + TRACK_MARGIN
-        self.track_y = {net: channel + (len(TRACKS) - 1 - index) * TRACK_PITCH for index, net in enumerate(TRACKS)}
-        mirror_y = channel + (len(TRACKS) - 1) * TRACK_PITCH + TRACK_MARGIN
+        # ROWS
+        # The resistors lie under the left of the NMOS row, their right pads under xn_replica, so that
+        # the vref and degen risers pass up through that device.
+        mirror, pmos, nmos = self.row(MIRROR_ROW, "bottom"), self.row(PMOS_ROW, "top"), self.row(NMOS_ROW, "top")
+        replica = next(item for item in nmos if item["name"] == "xn_replica")
+        pad_x = replica["x"] + replica["width"] // 2 - 1000
+        inner = max(self.span(mirror), self.span(pmos), self.span(nmos))
+        nmos_x = max(left_edge, left_edge + longest - pad_x)
+        self.right = max(left_edge + inner, nmos_x + self.span(nmos)) + EDGE + STRAP
+        middle = self.right // 2
 
-        # MIRROR ROW
-        mirror = self.row(MIRROR_ROW, 0, "bottom")
-        mirror_width = mirror[-1]["x"] + mirror[-1]["width"]
-        row_right = row[-1]["x"] + row[-1]["width"]
-        centre = max(left_edge + mirror_width // 2, (row[0]["x"] + row_right) // 2)
-        for item in mirror:
-            item["x"] += (centre - mirror_width // 2) // 5 * 5
-            item["y"] = mirror_y
-        mirror_top = mirror_y + max(item["height"] for item in mirror)
-        self.right = max(row_right, mirror[-1]["x"] + mirror[-1]["width"]) + EDGE + STRAP
-        self.top = mirror_top + MARGIN
-        self.place(row)
-        self.place(mirror)
-        self.items = {item["name"]: item for item in row + mirror if item["name"] != "dummy"}
+        nmos_y = stack_top + RES_ROW_GAP
+        self.shift(nmos, nmos_x, nmos_y)
+        pad_x += nmos_x
+        channel_0 = max(item["y"] + item["height"] for item in nmos) + TRACK_MARGIN
+        self.track_y = {}
+        self.place_channel(0, channel_0)
+        pmos_y = channel_0 + (len(TRACKS[0]) - 1) * TRACK_PITCH + TRACK_MARGIN
+        self.shift(pmos, (middle - self.span(pmos) // 2) // 5 * 5, pmos_y)
+        channel_1 = max(item["y"] + item["height"] for item in pmos) + TRACK_MARGIN
+        self.place_channel(1, channel_1)
+        mirror_y = channel_1 + (len(TRACKS[1]) - 1) * TRACK_PITCH + TRACK_MARGIN
+        self.shift(mirror, (middle - self.span(mirror) // 2) // 5 * 5, mirror_y)
+        self.top = max(item["y"] + item["height"] for item in mirror) + MARGIN
+        for items in (mirror, pmos, nmos):
+            self.place(items)
+        self.rows = {"mirror": mirror, "pmos": pmos, "nmos": nmos}
+        self.items = {item["name"]: item for item in mirror + pmos + nmos if item["name"] != "dummy"}
 
-        self.draw_resistors(segments, pad_x)
+        # WIRING
+        # Gate pads cannot move, so they go first, then the ports and the wires across rows; the
+        # straps take what is left.
+        self.gates()
         self.draw_ports()
-        self.route(row, mirror)
-        self.mirror_gates(mirror)
+        self.draw_resistors(segments, pad_x)
+        self.joins()
+        self.straps()
+        self.mirror_gates()
         self.draw_tracks()
-        self.draw_supplies(row, mirror)
-        self.wells(row)
+        self.draw_supplies()
+        self.wells(pmos)
         for net in PROBED:
-            label(layout, self.cell, "met1", box_um(self.tracks[net]), net)
+            label(layout, self.cell, "met1", box_um(self.tracks[1, net]), net)
         return self.cell, self.pins
+
+    def place_channel(self, channel, bottom):
+        nets = TRACKS[channel]
+        for index, net in enumerate(nets):
+            self.track_y[channel, net] = bottom + (len(nets) - 1 - index) * TRACK_PITCH
+
+    def channel_of(self, item):
+        return 0 if item in self.rows["nmos"] else 1
+
+    def gates(self):
+        for item in self.rows["pmos"] + self.rows["nmos"]:
+            gate = DEVICES[item["name"]][5]
+            pads = [self.terminal(item, key) for key in ("g", "g_right")]
+            self.riser_from_either(gate, self.channel_of(item), pads)
+        self.land("vbn", 1, self.terminal(self.items["xn_unit"], "g"), fixed=True)
+
+    def riser_from_either(self, net, channel, pads):
+        try:
+            self.land(net, channel, pads[0], fixed=True)
+        except RuntimeError:
+            self.land(net, channel, pads[1], fixed=True)
+
+    def draw_ports(self):
+        """Stubs of the ports from their tracks to the edge, through the terminal named beside them."""
+        for net, name, key, edge in PORTS:
+            item = self.items[name]
+            channel = 1 if edge == "top" else 0
+            track = self.track_y[channel, net]
+            if key is None:
+                whole = db.Box(item["x"], 0, item["x"] + item["width"], 0)
+                xs, stops = self.along(whole), [track]
+            else:
+                landing = self.terminal(item, key)
+                xs, stops = self.along(landing), [track, landing.center().y]
+            low, high = (track - VIA_END, self.top) if edge == "top" else (0, track + VIA_END)
+            box = self.riser(net, xs, low, high, stops, width=PORT_WIRE)
+            stub = db.Box(box.left, high - PORT_LENGTH, box.right, high) if edge == "top" else \
+                db.Box(box.left, 0, box.right, PORT_LENGTH)
+            label(self.layout, self.cell, "met2", box_um(stub), net)
+            self.pins[net] = [("met2", box_um(stub))]
 
     def draw_resistors(self, segments, pad_x):
         """Segments lying right to left from pad_x, with their joints and the vss stubs to the strap."""
         pads = {}
         for index, (name, cell, terms, left, right) in enumerate(segments):
-            length, width = nm(cell.dbbox().height()), nm(cell.dbbox().width())
             y = MARGIN + (len(segments) - 1 - index) * RES_PITCH
-            right_end = pad_x + nm(terms["a"].center().y)
-            trans = db.Trans(db.Trans.R90, db.Vector(right_end, y))
+            trans = db.Trans(db.Trans.R90, db.Vector(pad_x + nm(terms["a"].center().y), y))
             self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
-            a, b = (box_nm(terms[key]).transformed(trans) for key in ("a", "b"))
-            if a.center().x > b.center().x:
-                a, b = b, a
+            a, b = sorted((box_nm(terms[key]).transformed(trans) for key in ("a", "b")), key=lambda box: box.left)
             pads.setdefault(left, []).append(a)
             pads.setdefault(right, []).append(b)
             if name == "dummy":
@@ -283,65 +339,38 @@ class Bias:
                 devices.via_stack(self.layout, self.cell, box_um(db.Box(0, pad.bottom, STRAP, pad.top)), "met1", "met3")
 
         # DEGEN AND VREF
+        # Both rise from the right pads, degen to its track and vref to the source of xn_replica.
         degen, vref = pads["degen"][0], pads["vref"][0]
-        x = degen.center().x // 5 * 5
-        self.riser("degen", x, degen.center().y - VIA_END, self.track_y["degen"] + VIA_END)
-        self.via("degen", x, degen.center().y)
-        self.via("degen", x, self.track_y["degen"])
-        x_vref = x + VREF_SHIFT
-        self.box("met1", db.Box(vref.left, vref.bottom, x_vref + VIA // 2 + 85, vref.top))
+        track = self.track_y[1, "degen"]
+        self.riser("degen", self.along(degen), degen.center().y - VIA_END, track + VIA_END, [degen.center().y, track])
         source = self.terminal(self.items["xn_replica"], "s")
-        self.riser("vref", x_vref, vref.center().y - VIA_END, source.center().y + VIA_END)
-        self.via("vref", x_vref, vref.center().y)
-        self.via("vref", x_vref, source.center().y)
+        xs = [x for x in self.along(vref) if source.left + 250 < x < source.right - 250]
+        self.riser("vref", xs, vref.center().y - VIA_END, source.center().y + VIA_END, [vref.center().y, source.center().y])
 
-    def draw_ports(self):
-        """Stubs of the ports from their tracks to the edge, passing the terminal named beside them."""
-        for net, name, key, edge in PORTS:
-            item = self.items[name]
-            track = self.track_y[net]
-            if key is None:
-                x = (item["x"] + item["width"] // 2) // 5 * 5
-            else:
-                x = self.terminal(item, key).center().x // 5 * 5
-                self.via(net, x, self.terminal(item, key).center().y)
-            low, high = (track - VIA_END, self.top) if edge == "top" else (0, track + VIA_END)
-            self.riser(net, x, low, high, width=PORT_WIRE)
-            self.via(net, x, track)
-            stub = db.Box(x - PORT_WIRE // 2, high - 800, x + PORT_WIRE // 2, high) if edge == "top" else \
-                db.Box(x - PORT_WIRE // 2, 0, x + PORT_WIRE // 2, 800)
-            label(self.layout, self.cell, "met2", box_um(stub), net)
-            self.pins[net] = [("met2", box_um(stub))]
+    def joins(self):
+        """Nets of both channels joined by risers across the PMOS row, in the gaps between cells first."""
+        pmos = self.rows["pmos"]
+        gaps = [(left["x"] + left["width"] + right["x"]) // 2 for left, right in zip(pmos, pmos[1:])]
+        xs = gaps + list(range(pmos[0]["x"], pmos[-1]["x"] + pmos[-1]["width"], STEP))
+        for net in JOINS:
+            low, high = self.track_y[0, net], self.track_y[1, net]
+            self.riser(net, xs, low - VIA_END, high + VIA_END, [low, high])
 
-    def route(self, row, mirror):
-        """Every drain, gate and untied source to its track: gate pads first, as they cannot move."""
+    def straps(self):
+        """Every drain and untied source to its track."""
         passed = {(name, key) for _, name, key, _ in PORTS if key}
-        gates, straps = [], []
-        gates.append(("vbn", [self.terminal(self.items["xn_unit"], "g")]))
-        for item in row + mirror:
+        for item in self.rows["mirror"] + self.rows["pmos"] + self.rows["nmos"]:
             if item["name"] == "dummy":
                 continue
             kind, w, l, fingers, drain, gate, source, body = DEVICES[item["name"]]
-            if item in row:
-                gates.append((gate, [self.terminal(item, key) for key in ("g", "g_right")]))
             for net, key in ((drain, "d"), (source, "s")):
-                if (item["name"], key) not in passed and (key == "d" or source != body):
-                    straps.append((net, self.terminal(item, key)))
-        for net, pads in gates:
-            for pad in pads:
-                try:
-                    self.land(net, pad, fixed=True)
-                    break
-                except RuntimeError:
-                    if pad is pads[-1]:
-                        raise
-        for net, strap in straps:
-            if net == "vref":
-                continue
-            self.land(net, strap)
+                if (item["name"], key) in passed or net == "vref" or (key == "s" and source == body):
+                    continue
+                self.land(net, self.channel_of(item), self.terminal(item, key))
 
-    def mirror_gates(self, mirror):
-        """The gate pads of the mirror row joined on met1, one riser to vbn; the dummies tied to vss."""
+    def mirror_gates(self):
+        """The gate pads of the mirror row joined on met1; the dummies tied to vss."""
+        mirror = self.rows["mirror"]
         real = [item for item in mirror if item["name"] != "dummy"]
         for first, second in zip(real, real[1:]):
             right, left = self.terminal(first, "g_right"), self.terminal(second, "g")
@@ -359,45 +388,40 @@ class Bias:
         self.tracks = {}
         xs = {}
         for net, x, y in self.vias:
-            if y == self.track_y.get(net):
-                xs.setdefault(net, []).append(x)
-        for net in TRACKS:
-            if net not in xs:
-                raise RuntimeError(f"the {net} track has no riser")
-            low, high = min(xs[net]) - VIA_END - 40, max(xs[net]) + VIA_END + 40
+            for channel in TRACKS:
+                if y == self.track_y.get((channel, net)):
+                    xs.setdefault((channel, net), []).append(x)
+        for key, y in self.track_y.items():
+            if key not in xs:
+                raise RuntimeError(f"the {key[1]} track of channel {key[0]} has no riser")
+            low, high = min(xs[key]) - VIA_END - 40, max(xs[key]) + VIA_END + 40
+            net = key[1]
+            strap = None
             if net == "vss":
-                low = STRAP // 2
+                low, strap = STRAP // 2, (0, STRAP)
             if net == "vdd":
-                high = self.right - STRAP // 2
-            y = self.track_y[net]
-            self.tracks[net] = self.box("met1", db.Box(low, y - TRACK // 2, high, y + TRACK // 2))
-        for net, strap in (("vss", (0, STRAP)), ("vdd", (self.right - STRAP, self.right))):
-            y = self.track_y[net]
-            devices.via_stack(self.layout, self.cell, box_um(db.Box(strap[0], y - TRACK // 2, strap[1], y + TRACK // 2)),
-                              "met1", "met3")
-
-    def draw_supplies(self, row, mirror):
-        """Tap rails of each row out to the straps: vss left, vdd right."""
-        for items in (row, mirror):
-            runs = []
-            for item in items:
-                net = DEVICES[item["name"]][7]
-                box = self.terminal(item, "b")
-                if runs and runs[-1][0] == net:
-                    runs[-1][1].append(box)
-                else:
-                    runs.append((net, [box]))
-            for net, boxes in runs:
-                low = min(box.left for box in boxes)
-                high = max(box.right for box in boxes)
-                if net == "vss":
-                    low = STRAP // 2
-                else:
-                    high = self.right - STRAP // 2
-                rail = self.box("met1", db.Box(low, boxes[0].bottom, high, boxes[0].top))
-                strap = (0, STRAP) if net == "vss" else (self.right - STRAP, self.right)
-                devices.via_stack(self.layout, self.cell, box_um(db.Box(strap[0], rail.bottom, strap[1], rail.top)),
+                high, strap = self.right - STRAP // 2, (self.right - STRAP, self.right)
+            self.tracks[key] = self.box("met1", db.Box(low, y - TRACK // 2, high, y + TRACK // 2))
+            if strap:
+                devices.via_stack(self.layout, self.cell, box_um(db.Box(strap[0], y - TRACK // 2, strap[1], y + TRACK // 2)),
                                   "met1", "met3")
+
+    def draw_supplies(self):
+        """Tap rails of each row out to the straps: vss left, vdd right."""
+        for items in self.rows.values():
+            nets = {DEVICES[item["name"]][7] for item in items}
+            if len(nets) != 1:
+                raise RuntimeError(f"a row of bodies {nets}")
+            net = nets.pop()
+            boxes = [self.terminal(item, "b") for item in items]
+            if len({(box.bottom, box.top) for box in boxes}) != 1:
+                raise RuntimeError("the taps of a row are not in line")
+            low = STRAP // 2 if net == "vss" else min(box.left for box in boxes)
+            high = self.right - STRAP // 2 if net == "vdd" else max(box.right for box in boxes)
+            rail = self.box("met1", db.Box(low, boxes[0].bottom, high, boxes[0].top))
+            strap = (0, STRAP) if net == "vss" else (self.right - STRAP, self.right)
+            devices.via_stack(self.layout, self.cell, box_um(db.Box(strap[0], rail.bottom, strap[1], rail.top)),
+                              "met1", "met3")
         for net, (low, high) in (("vss", (0, STRAP)), ("vdd", (self.right - STRAP, self.right))):
             strap = box_um(self.box("met3", db.Box(low, 0, high, self.top)))
             label(self.layout, self.cell, "met3", strap, net)
@@ -408,8 +432,7 @@ class Bias:
         well = layer(self.layout, "nwell")
         region = db.Region()
         for item in row:
-            if item["kind"] == "p":
-                region.insert(db.Region(item["cell"].begin_shapes_rec(well)).moved(item["x"], item["y"]))
+            region.insert(db.Region(item["cell"].begin_shapes_rec(well)).moved(item["x"], item["y"]))
         region.merge()
         self.cell.shapes(well).insert(region.sized(640).sized(-640) - region)
 
