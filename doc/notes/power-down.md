@@ -43,13 +43,18 @@ benches/wake.sp converts normal frames with vin at +0.2 V, both clocks and every
 driven through 50 Ohm. pd rises at 4.3 us and falls at 14.8 us, both inside a p1 phase.
 
 - pd_current_ua is the mean vdd current over the last 5 us of power-down, from the transient.
-- wake_us is the time from pd falling until the core current of the bias (xn_unit) is within 2 %
-  and both stages' output common modes are within 5 mV of their steady values. A stage's common
+- wake_us is the time from pd falling until the core current of the bias is within 2 % and both
+  stages' output common modes are within 5 mV of their steady values. A stage's common
   mode is read at the end of its amplify phase. The steady values are taken before power-down, in
   frame 1, one for each period of the frame, because they differ by up to 2.3 mV between periods.
 - No wake_us is printed while a figure is still out in the last frame of the run, so the row fails.
 
-The bench probes xn_unit by its schematic name, so it must be revisited when bias is drawn.
+The core current was first probed as the drain current of xn_unit, which the extracted bias does
+not have by that name. The bench now reads the voltage across xr_degen (the labelled net degen),
+which carries the current of the quad. The resistor is linear, so that voltage is within 2 % of its
+steady value exactly when the current is, and nothing is added to the bias for the probe. On the
+schematic at tt both probes were in one scratch run: wake_bias_us 0.107 from xn_unit and 0.0996
+from degen, with wake_us 0.569 from the common modes either way.
 
 ## Results
 
