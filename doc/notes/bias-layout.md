@@ -37,9 +37,8 @@ voltage on degen. Nothing is drawn on met4 or met5.
 All on the extracted bias unless marked, with the merged extraction of the mdac and the schematics of
 comparator and ctrl in the converter runs.
 
-- `signoff run -j 2 signoff/bias.toml`: SIGNOFF PASS. DRC in the KLayout and Magic decks, LVS
-  (35 devices, 8 ports), 208.9 fF of wiring, 3,262 um2, 37 CPU-s.
-- bias_startup in that run:
+`signoff run -j 2 signoff/bias.toml` gave SIGNOFF PASS in 37 CPU-s: DRC in the KLayout and Magic
+decks, LVS (35 devices, 8 ports), 208.9 fF of wiring, 3,262 um2, and bias_startup at every corner:
 
 | Corner | start_us | iota_ua |
 |---|---|---|
@@ -47,20 +46,25 @@ comparator and ctrl in the converter runs.
 | ss | 0.0487 | 13.35 |
 | ff | 0.0079 | 33.68 |
 
-  The schematic gives iota_ua 20.44 and start_us 0 at tt (`signoff sim signoff/bias.toml
-  bias_startup --corner tt --schematic`).
-- wake at tt (`signoff sim signoff/gilt_radix.toml wake --corner tt`): pd_current_ua 0.0208,
-  wake_us 0.569, wake_bias_us 0.146, degen_mv 74.50, 217 CPU-s. The schematic gave 0.0207, 0.569,
-  0.0996 and 74.29 with the same probe.
-- convert at tt (`signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0`):
-  code_error_lsb 0.078, power_mw 1.804, agreement_rms_lsb 0.102, 373 CPU-s. The same command with the
-  schematic bias gave 0.104, 1.798 and 0.042 in 361 CPU-s.
-- model at 125 C (`signoff sim signoff/gilt_radix.toml model --corner tt --at temp=125 --samples 0`):
-  sndr_db 60.38 at tt (300 CPU-s) and 60.53 at ss (250 CPU-s).
+On the schematic, bias_startup at tt gives start_us 0 and iota_ua 20.44 (`signoff sim
+signoff/bias.toml bias_startup --corner tt --schematic`).
 
-The planted faults now patch layout/bias.py, and each was applied to a copy of the tree and drawn
-again with `make layout`:
+| Run at tt | Extracted bias | Schematic bias |
+|---|---|---|
+| wake: pd_current_ua, wake_us, wake_bias_us | 0.0208, 0.569, 0.146 (217 CPU-s) | 0.0207, 0.569, 0.0996 (184 CPU-s) |
+| convert: code_error_lsb, power_mw, agreement_rms_lsb | 0.078, 1.804, 0.102 (373 CPU-s) | 0.104, 1.798, 0.042 (361 CPU-s) |
+
+The commands were `signoff sim signoff/gilt_radix.toml wake --corner tt` and `signoff sim
+signoff/gilt_radix.toml convert --corner tt --samples 0`, the schematic runs without the bias's
+[[cell]] entry. The model at 125 C (`signoff sim signoff/gilt_radix.toml model --corner tt --at
+temp=125 --samples 0`) gave sndr_db 60.38 at tt (300 CPU-s) and 60.53 at ss (250 CPU-s).
+
+The planted faults now patch layout/bias.py. Each was applied to a copy of the tree and drawn again
+with `make layout`:
 
 - no_startup (xn_kick left out): bias_startup at tt gave start_us 281 (at most 5), 11 CPU-s.
 - ota_current (OTA sinks of three units): model at ss and 125 C gave sndr_db 37.75 (at least 58),
   280 CPU-s.
+
+Not run on the extracted bias: wake at ss and ff, convert and model at the other corners, and the
+faults at more than the one corner each.
