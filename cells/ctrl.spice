@@ -169,9 +169,4 @@ xdacn_b_n2 dacn_b dec_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdacn_b_p1 dacn_b_1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdacn_b_p2 dacn_b dec_b dacn_b_1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE LOADS
-cw_p1b p1b vss 20f  $ wire, to every p1 gate
-cw_p2b p2b vss 20f  $ wire, to every p2 gate
-cw_psd_bar_a psd_bar_a vss 10f  $ wire
-cw_psd_bar_b psd_bar_b vss 10f  $ wire
 .ends
