@@ -203,7 +203,7 @@ class Ctrl:
                         continue
                     net = item if index % 2 == 0 else item[0]
                     seen[net] = seen.get(net, 0) + (1 if index % 2 == 0 else 2)
-        ports = set(TOP + BOTTOM)
+        ports = set(TOP + BOTTOM) | set(RAILS.values())
         self.inner = {net for net, count in seen.items() if count == 1 and net not in ports}
 
         x = ROW_MARGIN + STRAP
