@@ -21,13 +21,11 @@ from layers import label, layer  # noqa: E402
 # along a row wherever two devices meet on one net. Folded devices are drawn as parallel fingers.
 
 
-def inverter(a, y, wn, wp, fingers=1, l=None):
-    size = f":{wn / fingers:g}" + (f":{l:g}" if l else "")
-    psize = f":{wp / fingers:g}" + (f":{l:g}" if l else "")
+def inverter(a, y, wn, wp, fingers=1):
     n, p = ["vss"], ["vdd"]
     for index in range(fingers):
-        n += [a + size, y if index % 2 == 0 else "vss"]
-        p += [a + psize, y if index % 2 == 0 else "vdd"]
+        n += [f"{a}:{wn / fingers:g}", y if index % 2 == 0 else "vss"]
+        p += [f"{a}:{wp / fingers:g}", y if index % 2 == 0 else "vdd"]
     return " ".join(n), " ".join(p)
 
 
@@ -57,7 +55,7 @@ def mux(dec, force, force_b, decision, value):
             f"- - - - {value} {force_b}:0.84 {dec} {force}:0.84 {decision}")
 
 
-def phase_chain(side, clock_b, phase):
+def phase_chain(side, clock_b):
     return [
         (f"ps_{side}_buf", *inverter(clock_b, f"ps_{side}", 3, 8, 2)),
         (f"slow_{side}", f"vss {clock_b}:0.42:8 slow_{side} - -", f"- - slow_{side} {clock_b}:1 vdd"),
@@ -84,13 +82,13 @@ STAGE_A = [
     ("selin_a", *nor2("selin_a", "psd_bar_a", "held_sel_b", 1.5, 6)),
     *latch("zero_a", "zero_a", "ps_b", "p2b", "held_zero_a_b", "held_zero_a"),
     *latch("sel", "sel_in", "ps_b", "p2b", "held_sel_b", "held_sel"),
-    *reversed(phase_chain("a", "p1b", "p1")),
+    *reversed(phase_chain("a", "p1b")),
     ("p1_gate", *nand("p1", "pd_b", "p1_stack", "p1b")),
 ]
 MIDDLE = [("pd_inv", *inverter("pd", "pd_b", 0.42, 0.42))]
 STAGE_B = [
     ("p2_gate", *nand("p2", "pd_b", "p2_stack", "p2b")),
-    *phase_chain("b", "p2b", "p2"),
+    *phase_chain("b", "p2b"),
     *latch("zero_b", "zero_b", "ps_a", "p1b", "held_zero_b_b", "held_zero_b"),
     ("selin_b", *nor2("selin_b", "psd_bar_b", "held_zero_b", 1.5, 6)),
     ("zero_sw_b", *nor2("zero_sw_b", "psd_bar_b", "held_zero_b_b", 1.5, 6)),
