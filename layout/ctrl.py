@@ -165,7 +165,7 @@ def parse(text):
             w = nm(float(size[0]))
             l = nm(float(size[1])) if len(size) > 1 else 150
             if w % 5 or l % 5 or w < 420 or w > P_MAX:
-                raise ValueError(f"gate {token!r} is off the grid or under 0.42 um")
+                raise ValueError(f"gate {token!r} is off the grid, under 0.42 um or taller than a row")
             columns.append((net, w, l))
     return columns
 
