@@ -64,11 +64,16 @@ With the drawn stages and Magic's extraction of ctrl, comparator and bias as sch
 | | agreement_rms_lsb | 0.0903 | 0.0602 | |
 | wake, tt | wake_us | 0.569 | 0.569 | 173 / 209 |
 | | pd_current_ua | 0.0207 | 0.0200 | |
+| model, tt, 125 C | inl_lsb | 0.1755 | 0.1851 | 185 / 157 |
+| | sndr_db | 60.38 | 60.40 | |
 
 Both columns were run on the same machine within the hour (`signoff sim signoff/gilt_radix.toml
-convert --corner tt --samples 0`, `signoff sim signoff/gilt_radix.toml wake --corner tt`), the
-schematic column from the commit before the layout. A first extracted convert run that shared its
-two cores with the wake run took 510 CPU-s, so the run time above is from a second run alone.
+convert --corner tt --samples 0`, `signoff sim signoff/gilt_radix.toml wake --corner tt`,
+`signoff sim signoff/gilt_radix.toml model --corner tt --at temp=125`), the schematic column from
+the commit before the layout, with its estimated wire loads. The model's figures come from the
+error model fitted to block runs, of which only the transfer run holds ctrl. A first extracted
+convert run that shared its two cores with the wake run took 510 CPU-s, so the run time above is
+from a second run alone.
 
 ## What failed on the way
 The first DRC run failed in both decks with diffusion and well errors along the row. The driver
