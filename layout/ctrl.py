@@ -226,14 +226,12 @@ class Ctrl:
                     nets = {item[0] for item in (n[index], p[index]) if item is not None}
                     if len(nets) > 1:
                         raise ValueError(f"{name}: gate column {index} splits into {sorted(nets)}")
-                column.update(left=x, right=x + width, centre=x + width // 2, first=index == 0,
-                              last=index == len(n) - 1, index=index)
+                column.update(left=x, right=x + width, centre=x + width // 2)
                 self.columns.append(column)
                 x += width
             x += GATE_GAP
         self.row_right = x - GATE_GAP
         self.width = self.row_right + ROW_MARGIN + STRAP
-        self.width += self.width % 10
 
     # DEVICES
     def draw_devices(self):
@@ -321,9 +319,6 @@ class Ctrl:
             n, p = column["n"], column["p"]
             if n is None and p is None:
                 continue
-            length = (n or p)[2]
-            if n and p and n[2] != p[2]:
-                length = max(n[2], p[2])
             centre = column["centre"]
             pad_low, pad_high = LICON_Y - devices.POLY_LICON_END, LICON_Y + devices.CONTACT + devices.POLY_LICON_END
             for side, device in (("n", n), ("p", p)):
