@@ -75,6 +75,10 @@ error model fitted to block runs, of which only the transfer run holds ctrl. A f
 convert run that shared its two cores with the wake run took 510 CPU-s, so the run time above is
 from a second run alone.
 
+At ss the convert run on the extracted ctrl gave code_error_lsb 0.1139, power_mw 1.0406 and
+agreement_rms_lsb 0.0472 in 500 CPU-s (`signoff sim signoff/gilt_radix.toml convert --corner ss
+--samples 0`). It was not run at ss on the schematic ctrl, and wake was not run at ss or ff.
+
 ## What failed on the way
 The first DRC run failed in both decks with diffusion and well errors along the row. The driver
 helper folds its series pull-up in two and was given the schematic width doubled, so the drivers'
