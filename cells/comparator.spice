@@ -85,9 +85,4 @@ xo2n2 park sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xo3n sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo3p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* WIRES
-cw_strobe strobe vss 3f $ wire
-cw_plate_p plate_p vss 2f $ wire
-cw_plate_n plate_n vss 2f $ wire
-
 .ends comparator
