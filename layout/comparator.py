@@ -101,7 +101,7 @@ PARTNER = dict(PARTNERS)
 # right, and the extras run on beyond. The preamplifier quad is xa1a and xa2a under xa2b and xa1b.
 WIDE_GAP = 2.0
 STACK = [
-    ("band", ["vcm"]),
+    ("band", ["vcm", "sp", "sn"]),
     ("row", (["xo3n", "xo2n2", "xo2n1", "xo1n2", "xo1n1"], ["xzp", "xgate_p.xn"], [], ["xc3n", "xc2n", "xc4n", "xc5n"])),
     ("band", ["sample", "sample_b", "park", "sp", "sn", "delay_1", "delay_2"]),
     ("row", (["xo3p", "xo2p2", "xo2p1", "xo1p2", "xo1p1"], ["xgate_p.xp"], [], ["xc3p", "xc2p", "xc4p", "xc5p"])),
@@ -190,9 +190,9 @@ class Comparator:
         self.terminals = []     # (order, net, layer, [(low x, high x, y, box)], preferred x, track y)
         self.rails = []         # (net, met1 box)
         self.track_y = {}       # net -> [y of each of its tracks]
-        self.obstacles = []     # (net, None, box) kept free of other nets' risers
+        self.obstacles = []     # (net, None, box, True) kept free of other nets' risers
         self.risers = []        # (net, x, track y)
-        self.metal2 = []        # (net, x, box) of the risers drawn
+        self.metal2 = []        # (net, x, box, is a landing) of the risers drawn
         self.pins = {}
 
     def shape(self, name, box):
@@ -339,7 +339,8 @@ class Comparator:
             tab = self.shape("met3", db.DBox(plate.center().x - TAB / 2, plate.top - TAB / 2, plate.center().x + TAB / 2,
                                              plate.top + TAB))
             self.terminal(bottom_net, "met3", [(tab.center().x, tab.center().x, plate.top + TAB / 2, tab)], order=0)
-            self.obstacles.append((bottom_net, None, db.DBox(plate.left - PLATE_KEEP, plate.bottom, plate.right + PLATE_KEEP, tab.top)))
+            self.obstacles.append((bottom_net, None, db.DBox(plate.left - PLATE_KEEP, plate.bottom, plate.right + PLATE_KEEP,
+                                                             tab.top), True))
 
             # top plate to a drop between the capacitors
             capm_edge = x if side > 0 else x + CAP_SIDE
@@ -355,28 +356,39 @@ class Comparator:
     # RISERS
 
     def free(self, net, x, shapes):
-        """No met2 of another net within spacing, and none of the same net close by at another x, which
-        would leave a notch, a hole or two partly overlapping cuts."""
-        for other, other_x, box in self.obstacles + self.metal2:
+        """No met2 of another net within spacing. Risers of one net either overlap along their lines,
+        with their landings apart, or keep the spacing, so that no notch, hole or split cut is left."""
+        for other, other_x, box, landing in self.obstacles + self.metal2:
             if other == net and (other_x is None or abs(other_x - x) < 1e-6):
                 continue
-            for shape in shapes:
+            close = other == net and abs(other_x - x) <= LINE
+            for key, shape in shapes.items():
+                if close and not (landing and key != "line"):
+                    continue
                 if shape.enlarged(MET2_SPACE, MET2_SPACE).overlaps(box):
                     return False
         return True
 
-    def riser_shapes(self, name, x, y, track, box):
+    def riser_shapes(self, net, name, x, y, track, box):
         """met2 of one riser: the line, the via2 landing on the track and the landing on the terminal."""
         if name == "port":
             line = db.DBox(x - PORT_LINE / 2, min(y, track - TRACK / 2), x + PORT_LINE / 2, max(y, track + TRACK / 2))
         else:
             line = db.DBox(x - LINE / 2, min(y, track) - TRACK / 2, x + LINE / 2, max(y, track) + TRACK / 2)
-        shapes = [line, db.DBox(x - VIA2_LANDING / 2, track - TRACK / 2, x + VIA2_LANDING / 2, track + TRACK / 2)]
+        shapes = {"line": line}
+        on_track = db.DBox(x - VIA2_LANDING / 2, track - TRACK / 2, x + VIA2_LANDING / 2, track + TRACK / 2)
+        if not self.shared(net, x, on_track):
+            shapes["track"] = on_track
         if name == "met1":
-            shapes.append(db.DBox(x - LANDING / 2, min(box.bottom, y - 0.16), x + LANDING / 2, max(box.top, y + 0.16)))
+            shapes["end"] = db.DBox(x - LANDING / 2, min(box.bottom, y - 0.16), x + LANDING / 2, max(box.top, y + 0.16))
         elif name in ("met3", "link"):
-            shapes.append(db.DBox(x - VIA2_LANDING / 2, y - TRACK / 2, x + VIA2_LANDING / 2, y + TRACK / 2))
+            shapes["end"] = db.DBox(x - VIA2_LANDING / 2, y - TRACK / 2, x + VIA2_LANDING / 2, y + TRACK / 2)
         return shapes
+
+    def shared(self, net, x, landing):
+        """A landing of the same net on this track within a line width, whose line this riser joins."""
+        return any(other == net and is_landing and 0 < abs(other_x - x) <= LINE and box.overlaps(landing)
+                   for other, other_x, box, is_landing in self.metal2)
 
     def candidates(self, ranges, preferred):
         options = []
@@ -414,26 +426,27 @@ class Comparator:
 
         for order, net, name, ranges, preferred, track in sorted(self.terminals, key=rank):
             for _, x, y, box in self.candidates(ranges, preferred):
-                shapes = self.riser_shapes(name, x, y, track, box)
+                shapes = self.riser_shapes(net, name, x, y, track, box)
                 if self.free(net, x, shapes):
                     break
             else:
                 y = ranges[0][2]
-                blockers = sorted({(other, round(box.center().x, 2), round(box.bottom, 2), round(box.top, 2)) for other, _, box
+                blockers = sorted({(other, round(box.center().x, 2), round(box.bottom, 2), round(box.top, 2)) for other, _, box, _
                                    in self.metal2 + self.obstacles
-                                   if other != net and box.bottom < max(y, track) and min(y, track) < box.top
-                                   and any(low - 1 < box.center().x < high + 1 for low, high, _, _ in ranges)})
+                                   if box.bottom < max(y, track) and min(y, track) < box.top
+                                   and any(low - 1 < box.right and box.left < high + 1 for low, high, _, _ in ranges)})
                 raise RuntimeError(f"no free riser for {net} from y = {y:.2f} at x "
                                    f"{[(round(item[0], 2), round(item[1], 2)) for item in ranges]}: {blockers}")
-            self.metal2.extend((net, x, shape) for shape in shapes)
+            self.metal2.extend((net, x, shape, key != "line") for key, shape in shapes.items())
             self.risers.append((net, x, track))
-            self.shape("met2", shapes[0])
-            devices.via_stack(self.layout, self.cell, shapes[1], "met2", "met3")
+            self.shape("met2", shapes["line"])
+            if "track" in shapes:
+                devices.via_stack(self.layout, self.cell, shapes["track"], "met2", "met3")
             if name == "met1":
                 devices.via_stack(self.layout, self.cell, db.DBox(x - LANDING / 2, box.bottom, x + LANDING / 2, box.top),
                                   "met1", "met2")
             elif name in ("met3", "link"):
-                devices.via_stack(self.layout, self.cell, shapes[2], "met2", "met3")
+                devices.via_stack(self.layout, self.cell, shapes["end"], "met2", "met3")
             if name == "link":
                 self.risers.append((net, x, y))
 
