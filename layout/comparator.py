@@ -94,6 +94,9 @@ PARTNERS = [("xgate_p.xn", "xgate_n.xn"), ("xgate_p.xp", "xgate_n.xp"), ("xzp", 
             ("xlr1", "xlr2"), ("xlr3", "xlr4"), ("xbs_n", "xbr_n"), ("xbs_p", "xbr_p"), ("xsd_n1", "xsb_n1"),
             ("xsd_n2", "xsb_n2"), ("xsd_p1", "xsb_p1"), ("xsd_p2", "xsb_p2")]
 PARTNER = dict(PARTNERS)
+NET_PARTNER = {"sp": "sn", "plate_p": "plate_n", "gate_p": "gate_n", "out_p": "out_n", "node_p": "node_n",
+               "set_b": "reset_b", "set": "reset", "d": "db", "d_mid": "db_mid"}
+NET_PARTNER.update({value: key for key, value in NET_PARTNER.items()})
 
 # FLOORPLAN
 # From the bottom edge: track bands and rows of devices. A row is (left extras, half, centre, right
@@ -107,13 +110,13 @@ STACK = [
     ("row", (["xo3p", "xo2p2", "xo2p1", "xo1p2", "xo1p1"], ["xgate_p.xp"], [], ["xc3p", "xc2p", "xc4p", "xc5p"])),
     ("band", ["plate_p", "plate_n", "sample_x", "park_x", "track_b"]),
     ("caps", None),
-    ("band", ["gate_p", "gate_n", "nbias"]),
+    ("band", ["gate_p", "gate_n"]),
     ("row", (["xnd"], ["xa1a"], [], ["xnt"])),
     ("band", ["tail"]),
     ("row", ([], ["xa2b"], [], [])),
-    ("band", ["out_n", "out_p", "ibias", "track"]),
+    ("band", ["out_n", "out_p"]),
     ("row", (["xpd"], ["xzap"], [], ["xpm"])),
-    ("band", []),
+    ("band", ["ibias", "nbias", "track"]),
     ("resistors", None),
     ("band", ["latch_tail", "node_p", "node_n"]),
     ("row", ([], ["xli1", "xln1"], ["xlt"], [], WIDE_GAP)),
@@ -193,6 +196,7 @@ class Comparator:
         self.obstacles = []     # (net, None, box, True) kept free of other nets' risers
         self.risers = []        # (net, x, track y)
         self.metal2 = []        # (net, x, box, is a landing) of the risers drawn
+        self.committed = []     # risers to draw
         self.pins = {}
 
     def shape(self, name, box):
@@ -413,22 +417,68 @@ class Comparator:
             xs = [(low + high) / 2 for _, other, _, ranges, _, _ in self.terminals if other == net for low, high, _, _ in ranges]
             centre = sum(xs) / len(xs)
             for low, high in zip(sorted(ys), sorted(ys)[1:]):
-                self.terminals.append((2, net, "link", [(EDGE_KEEP, WIDTH - EDGE_KEEP, low, None)], centre, high))
+                self.terminals.append((3, net, "link", [(EDGE_KEEP, WIDTH - EDGE_KEEP, low, None)], centre, high))
+
+    def partners(self):
+        """Each terminal's mirror image about the axis: the terminal of the partner net at the same
+        height over the mirrored x ranges (links: the link of the partner net)."""
+        def key(item):
+            order, net, name, ranges, _, _ = item
+            spans = sorted((round(low, 3), round(high, 3)) for low, high, _, _ in ranges)
+            return order, net, name, tuple(spans), None if name == "link" else round(ranges[0][2], 3)
+
+        def mirrored(item):
+            order, net, name, ranges, preferred, track = item
+            flipped = [(2 * self.axis - high, 2 * self.axis - low, y, box) for low, high, y, box in ranges]
+            return key((order, NET_PARTNER.get(net, net), name, flipped, preferred, track))
+
+        index = {}
+        for number, item in enumerate(self.terminals):
+            index.setdefault(key(item), []).append(number)
+        pairs = {}
+        for number, item in enumerate(self.terminals):
+            if number in pairs:
+                continue
+            for other in index.get(mirrored(item), []):
+                if other != number and other not in pairs:
+                    pairs[number], pairs[other] = other, number
+                    break
+        return pairs
 
     def route(self):
         self.terminals = [item[:5] + (self.nearest(item[1], item[3][0][2]),) for item in self.terminals]
         self.links()
+        pairs = self.partners()
 
         # fixed risers first, then the longest
-        def rank(item):
-            order, net, _, ranges, _, track = item
+        def rank(number):
+            order, net, _, ranges, _, track = self.terminals[number]
             return order, -abs(track - ranges[0][2])
 
-        for order, net, name, ranges, preferred, track in sorted(self.terminals, key=rank):
+        routed = set()
+        for number in sorted(range(len(self.terminals)), key=rank):
+            if number in routed:
+                continue
+            order, net, name, ranges, preferred, track = self.terminals[number]
+            partner = pairs.get(number)
             for _, x, y, box in self.candidates(ranges, preferred):
                 shapes = self.riser_shapes(net, name, x, y, track, box)
-                if self.free(net, x, shapes):
+                if not self.free(net, x, shapes):
+                    continue
+                if partner is None:
                     break
+                mirror = self.mirror_riser(partner, x)
+                if mirror is None:
+                    continue
+                self.commit(net, name, x, y, track, box, shapes)
+                other = self.terminals[partner]
+                mirror_shapes = self.riser_shapes(other[1], other[2], *mirror[:4])
+                if abs(mirror[0] - x) < 1e-6 or self.free(other[1], mirror[0], mirror_shapes):
+                    if abs(mirror[0] - x) > 1e-6:
+                        self.commit(other[1], other[2], *mirror[:4], mirror_shapes)
+                    routed.add(partner)
+                    break
+                self.uncommit(len(shapes))
             else:
                 y = ranges[0][2]
                 blockers = sorted({(other, round(box.center().x, 2), round(box.bottom, 2), round(box.top, 2)) for other, _, box, _
@@ -437,18 +487,41 @@ class Comparator:
                                    and any(low - 1 < box.right and box.left < high + 1 for low, high, _, _ in ranges)})
                 raise RuntimeError(f"no free riser for {net} from y = {y:.2f} at x "
                                    f"{[(round(item[0], 2), round(item[1], 2)) for item in ranges]}: {blockers}")
-            self.metal2.extend((net, x, shape, key != "line") for key, shape in shapes.items())
-            self.risers.append((net, x, track))
-            self.shape("met2", shapes["line"])
-            if "track" in shapes:
-                devices.via_stack(self.layout, self.cell, shapes["track"], "met2", "met3")
-            if name == "met1":
-                devices.via_stack(self.layout, self.cell, db.DBox(x - LANDING / 2, box.bottom, x + LANDING / 2, box.top),
-                                  "met1", "met2")
-            elif name in ("met3", "link"):
-                devices.via_stack(self.layout, self.cell, shapes["end"], "met2", "met3")
-            if name == "link":
-                self.risers.append((net, x, y))
+            if partner is None:
+                self.commit(net, name, x, y, track, box, shapes)
+            routed.add(number)
+        for net, name, x, y, track, box, shapes in self.committed:
+            self.draw_riser(net, name, x, y, track, box, shapes)
+
+    def mirror_riser(self, number, x):
+        """(x, y, track, box) of terminal number at the mirror image of x, if its ranges hold it."""
+        _, _, _, ranges, _, track = self.terminals[number]
+        target = snap(2 * self.axis - x)
+        for low, high, y, box in ranges:
+            if max(low, EDGE_KEEP) - 1e-6 <= target <= min(high, WIDTH - EDGE_KEEP) + 1e-6:
+                return target, y, track, box
+        return None
+
+    def commit(self, net, name, x, y, track, box, shapes):
+        self.metal2.extend((net, x, shape, key != "line") for key, shape in shapes.items())
+        self.committed.append((net, name, x, y, track, box, shapes))
+
+    def uncommit(self, count):
+        del self.metal2[-count:]
+        self.committed.pop()
+
+    def draw_riser(self, net, name, x, y, track, box, shapes):
+        self.risers.append((net, x, track))
+        self.shape("met2", shapes["line"])
+        if "track" in shapes:
+            devices.via_stack(self.layout, self.cell, shapes["track"], "met2", "met3")
+        if name == "met1":
+            devices.via_stack(self.layout, self.cell, db.DBox(x - LANDING / 2, box.bottom, x + LANDING / 2, box.top),
+                              "met1", "met2")
+        elif name in ("met3", "link"):
+            devices.via_stack(self.layout, self.cell, shapes["end"], "met2", "met3")
+        if name == "link":
+            self.risers.append((net, x, y))
 
     def tracks(self):
         spans = {}
