@@ -100,9 +100,11 @@ NET_PARTNER.update({value: key for key, value in NET_PARTNER.items()})
 
 # FLOORPLAN
 # From the bottom edge: track bands and rows of devices. A row is (left extras, half, centre, right
-# extras): the centre sits on the axis, the half runs out from it to the left and its partners to the
-# right, and the extras run on beyond. The preamplifier quad is xa1a and xa2a under xa2b and xa1b.
-WIDE_GAP = 2.0
+# extras[, gap]): the centre sits on the axis, the half runs out from it to the left and its partners
+# to the right, and the extras run on beyond. The preamplifier quad is xa1a and xa2a under xa2b and
+# xa1b. A band lists its met3 tracks from the bottom. A net with tracks in two bands gets a link
+# riser between them.
+WIDE_GAP = 2.0          # latch and output rows, room for the risers that pass between their cells
 STACK = [
     ("band", ["vcm", "sp", "sn"]),
     ("row", (["xo3n", "xo2n2", "xo2n1", "xo1n2", "xo1n1"], ["xzp", "xgate_p.xn"], [], ["xc3n", "xc2n", "xc4n", "xc5n"])),
@@ -163,6 +165,12 @@ TOP_PORTS = {"ibias": -14.0, "d": -3.0, "db": 3.0, "ps": 20.0}
 PROBED = ["gate_p", "gate_n", "out_p", "out_n", "plate_p", "plate_n", "strobe", "track", "set_b", "reset_b"]
 
 # WIRING
+# Every terminal rises on a met2 line to the nearest met3 track of its net. A gate takes one of its two
+# pads, and a strap, head or plate tab any point along it. The point is the one nearest the
+# terminal's centre whose line keeps the met2 spacing to every other net, found by stepping out along
+# the pad. A terminal and its mirror image (partner devices, partner nets) take mirrored points, so
+# the two halves of the preamplifier and the latch see the same wiring. The search stops with an
+# error where no point is free.
 TRACK = 0.4             # met3
 TRACK_PITCH = 0.7
 BAND_MARGIN = 0.5
@@ -237,7 +245,7 @@ class Comparator:
             xs[count_left + index] = snap(x)
             x += item[4] + gap
         inner = centre_width / 2 + (gap if centre_items else gap / 2)
-        x = self.axis - inner + (0 if centre_items else 0)
+        x = self.axis - inner
         for index in range(count_left - 1, -1, -1):
             x -= made[index][4]
             xs[index] = snap(x)
@@ -562,8 +570,6 @@ class Comparator:
     def draw(self):
         y = 0.0
         for kind, spec in STACK:
-            if os.environ.get("FLOORPLAN"):
-                print(f"{y:7.2f} {kind} {spec}")
             if kind == "band":
                 y += self.band(spec, y)
             elif kind == "row":
