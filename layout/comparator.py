@@ -598,6 +598,7 @@ def draw(layout):
 
 
 def main(path):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     write_block(draw, path)
 
 
