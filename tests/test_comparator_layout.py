@@ -2,9 +2,8 @@ import os
 import re
 import sys
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
