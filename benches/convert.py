@@ -60,6 +60,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     nominal = not os.environ.get("SIGNOFF_SEED")
+    whole = "adc_core" in blocks.cell_sources(netlist)
 
     # TRANSISTORS, STARTED FIRST
     word = TRIM_WORD
@@ -67,10 +68,10 @@ def main():
 
     # MODEL AT THIS CORNER, BESIDE THE TRANSISTOR RUN
     # A block deck draws other mismatch than adc_core at the same seed, so the model serves the
-    # nominal runs only.
+    # nominal runs only. The whole extracted core has no leaf blocks for the model's runs.
     converter = None
     try:
-        if nominal:
+        if nominal and not whole:
             characterized = blocks.characterize_all(
                 [(os.path.join(folder, "model"), float(os.environ["SIGNOFF_TEMP"]))],
                 header, netlist)[0]
@@ -136,6 +137,8 @@ def main():
         print(f"radix_a_difference = {model_a - radix_a:.5f}")
         print(f"radix_b_difference = {model_b - radix_b:.5f}")
         print(f"offset_difference_lsb = {model_offset - offset_lsb:.2f}")
+    elif whole:
+        print("agreement: not taken on the whole extracted core, which lists no leaf block for the model")
     else:
         print("agreement: not taken on a mismatch sample")
 

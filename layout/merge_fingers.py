@@ -4,9 +4,22 @@
 usage: merge_fingers.py EXTRACTED MERGED
 """
 
+import re
 import sys
 
 AVERAGED = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes large diffusion sums as 1.2385k)."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value, suffix = match.groups()
+    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
 def logical_lines(text):
@@ -33,7 +46,7 @@ def parse_mosfet(line):
         if not sep:
             raise ValueError(f"parameter without a value in {line!r}")
         try:
-            parameters[key.lower()] = float(value)
+            parameters[key.lower()] = number(value)
         except ValueError as error:
             raise ValueError(f"parameter {token!r} does not parse in {line!r}") from error
     for key in ("w", "l"):
@@ -77,7 +90,7 @@ def merge(text):
                 out.append(key)
         elif tokens and tokens[0][0] in "Cc" and len(tokens) == 4:
             try:
-                value = float(tokens[3])
+                value = number(tokens[3])
             except ValueError as error:
                 raise ValueError(f"capacitor value does not parse: {line!r}") from error
             pair = frozenset(tokens[1:3])
@@ -113,7 +126,7 @@ def total_capacitance(text):
     for line in logical_lines(text):
         tokens = line.split()
         if tokens and tokens[0][0] in "Cc" and len(tokens) == 4 and len(set(tokens[1:3])) == 2:
-            total += float(tokens[3])
+            total += number(tokens[3])
     return total
 
 

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 
 import pytest
@@ -34,11 +35,34 @@ def test_ports_match_the_schematic():
     with open(os.path.join(ROOT, "cells", "adc_core.spice")) as stream:
         line = next(line for line in stream if line.startswith(".subckt adc_core "))
     ports = line.split()[2:]
+    assert view_ports() == ports
+
+
+def view_ports():
     with open(os.path.join(ROOT, "cells", "adc_core.v")) as stream:
         text = stream.read()
     header = text[text.index("module adc_core ("):text.index(");")]
-    names = [part.split()[-1].rstrip(",") for part in header.splitlines()[1:] if part.strip()]
-    assert names == ports
+    return [part.split()[-1].rstrip(",") for part in header.splitlines()[1:] if part.strip()]
+
+
+def test_the_abstract_has_exactly_the_view_ports():
+    with open(os.path.join(ROOT, "lef", "adc_core.lef")) as stream:
+        pins = re.findall(r"^\s*PIN (\w+)\s*$", stream.read(), re.MULTILINE)
+    assert pins, "no PIN in lef/adc_core.lef"
+    assert sorted(pins) == sorted(view_ports())
+
+
+def test_every_pin_of_the_abstract_on_its_boundary():
+    with open(os.path.join(ROOT, "lef", "adc_core.lef")) as stream:
+        text = stream.read()
+    width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
+    pins = re.findall(r"PIN (\w+)(.*?)END \1", text, re.DOTALL)
+    assert len(pins) == len(view_ports())
+    for name, body in pins:
+        rects = [tuple(map(float, rect)) for rect in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body)]
+        assert rects, f"pin {name} has no shape"
+        assert any(abs(left) < 1e-6 or abs(bottom) < 1e-6 or abs(right - width) < 1e-6 or abs(top - height) < 1e-6
+                   for left, bottom, right, top in rects), f"pin {name} is inside the core"
 
 
 def test_levels_convert_within_one_lsb(conversion):

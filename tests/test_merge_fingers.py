@@ -57,3 +57,12 @@ def test_cut_or_garbled_netlist_fails():
         merge_fingers.merge(NETLIST.replace("w=5 l=1", "w=5u0 l=1"))
     with pytest.raises(ValueError, match="multiplier"):
         merge_fingers.merge(NETLIST.replace("w=5 l=1", "w=5 l=1 m=2"))
+
+
+def test_scale_suffixes_parse():
+    assert merge_fingers.number("1.2385k") == pytest.approx(1238.5)
+    assert merge_fingers.number("3.5f") == pytest.approx(3.5e-15)
+    assert merge_fingers.number("2MEG") == pytest.approx(2e6)
+    assert merge_fingers.number("0.5m") == pytest.approx(5e-4)
+    with pytest.raises(ValueError):
+        merge_fingers.number("1.2x")
