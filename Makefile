@@ -27,14 +27,20 @@ $(BUILD)/layout/%.gds: layout/%.py layout/devices.py layout/layers.py
 $(BUILD)/layout/mdac.gds: layout/ota.py layout/switches.py layout/capacitors.py
 $(BUILD)/layout/adc_core.gds: $(wildcard layout/*.py)
 
-# Magic's netlist, then equal fingers merged for the simulations: the stage, and the whole core
-# extracted flat
-extracted: layout $(BUILD)/merged/mdac.spice $(BUILD)/merged/adc_core.spice
+# Magic's netlist, then equal fingers merged for the simulations: the stage, the comparator and
+# the whole core extracted flat
+extracted: layout $(BUILD)/merged/mdac.spice $(BUILD)/merged/comparator.spice $(BUILD)/merged/adc_core.spice
 
 $(BUILD)/merged/mdac.spice: $(BUILD)/layout/mdac.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/mdac.toml mdac
 	mkdir -p $(BUILD)/merged
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/mdac.spice $@
+
+# The converter's runs take the comparator merged; signoff/comparator.toml keeps Magic's own netlist.
+$(BUILD)/merged/comparator.spice: $(BUILD)/layout/comparator.gds layout/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	mkdir -p $(BUILD)/merged
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/comparator.spice $@
 
 $(BUILD)/merged/adc_core.spice: $(BUILD)/layout/adc_core.gds $(BUILD)/schematic/adc_core.spice layout/merge_fingers.py
 	signoff extract -D merged= signoff/adc_core.toml adc_core
