@@ -342,6 +342,36 @@ project's root.
 
 Every finding but 20 and 21 has its run.
 
+Runs of the drawn core
+----------------------
+
+Every block is now drawn and extracted. These runs cover the findings again on the drawn blocks.
+Figures marked CI are from ``.ci/run`` on a fresh clone of commit a4b3b4e, in which
+signoff/gilt_radix.toml simulates every leaf extracted (the wires between the blocks estimated)
+and signoff/adc_core.toml the whole core extracted flat.
+
+* Finding 1. CI: conversion_typical of 0.0363, 0.0901 and 0.0965 LSB on the three tt samples, and
+  conversion_corners of 0.1286 and 0.1280 LSB at tt and ss on the whole extracted core. ``make
+  threshold-shift`` was not run on the drawn leaves.
+* Finding 11. CI of a4b3b4e: 1,647 s wall and 9,088 CPU-s on 6 cores. One convert run at tt on the
+  extracted leaves takes 438 CPU-s with its model block runs, and the whole core's configuration,
+  with both of its conversions, 581 CPU-s (README, run time).
+* Finding 16. Every port and every net a bench probes is labelled on metal in the top cell of each
+  drawn block, and the stage outputs in the core's top cell. CI: the planted layout faults fail on
+  a figure, not a crash: input_via fails LVS of the stage, and no_startup and ota_current, which
+  now edit the drawn bias, fail bias_startup (999.01 us at tt and ss) and sndr (37.71 dB).
+* Finding 17. CI: no_startup on the drawn bias fails bias_startup with 999.01 us at tt and ss
+  (3.82 us at ff, where leakage starts the core).
+* Finding 19. CI: comparator_offset on the drawn comparator of -6.28 / +8.03, -3.64 / +5.85 and
+  -14.13 / +12.06 mV at tt / ss / ff (signoff/comparator.toml). The offset read-back, with the
+  script of ``make offset-readback`` and a layout build in each copy, read +0.6748 mV on the
+  nominal drawn comparator, +30.0112 mV with +30 mV in series and -29.9178 mV with -30 mV, both
+  within 0.09 mV of the known value after the comparator's own offset.
+* Finding 22. CI: pd_current of 0.0209 uA at tt (0.0148 uA at ss, 10.6 uA at ff and 125 C) and a
+  wake-up of 0.569 us at every corner on the extracted leaves. The wake bench now reads the bias
+  current as the voltage across its degeneration resistor, which the extracted bias keeps.
+* Finding 23. CI: 9,088 CPU-s in all, within the 10,000 planned, and 27.5 minutes on 6 cores.
+
 Crossings
 ---------
 

@@ -16,7 +16,7 @@ import comparator  # noqa: E402
 import ctrl  # noqa: E402
 import devices  # noqa: E402
 import mdac  # noqa: E402
-from layers import LAYERS, label, layer  # noqa: E402
+from layers import LAYERS, layer, write_block  # noqa: E402
 
 # FLOORPLAN
 # Stage A (mirrored) and stage B face each other across the gap with their port edges. The gap
@@ -498,13 +498,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"adc_core {box.width():.2f} x {box.height():.2f} um")
+    write_block(draw, path)
 
 
 if __name__ == "__main__":

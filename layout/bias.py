@@ -12,7 +12,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
-from layers import label, layer  # noqa: E402
+from devices import box_nm, nm, um as box_um  # noqa: E402
+from layers import label, layer, write_block  # noqa: E402
 
 KINDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
@@ -111,18 +112,6 @@ STEP = 420              # riser pitch when one moves aside
 RES_PITCH = 2240        # rpm width and spacing
 RES_ROW_GAP = 1200
 MARGIN = 800            # top and bottom rows to the edges
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box_nm(box):
-    return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
-
-
-def box_um(box):
-    return db.DBox(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 
 class Bias:
@@ -444,15 +433,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"bias {box.width():.2f} x {box.height():.2f} um")
-    for net, shapes in sorted(pins.items()):
-        print(net, " ".join(f"{name}@({shape.center().x:.2f},{shape.center().y:.2f})" for name, shape in shapes))
+    write_block(draw, path)
 
 
 if __name__ == "__main__":

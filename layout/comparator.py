@@ -598,7 +598,6 @@ def draw(layout):
 
 
 def main(path):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     write_block(draw, path)
 
 

@@ -12,7 +12,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
-from layers import label, layer  # noqa: E402
+from layers import label, layer, write_block  # noqa: E402
 
 # GATES
 # Each gate is two rows of columns read from the left, NMOS below and PMOS above, alternating a
@@ -484,13 +484,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"ctrl {box.width():.2f} x {box.height():.2f} um")
+    write_block(draw, path)
 
 
 if __name__ == "__main__":

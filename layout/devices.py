@@ -63,6 +63,10 @@ def um(box):
     return db.DBox(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 
+def box_nm(box):
+    return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
+
+
 class Drawing:
     """Rectangles by layer name, in nm, inserted into a cell at the end."""
 

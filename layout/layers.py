@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 # GDS layer and datatype of each drawing layer (libs.tech/klayout/tech/sky130A.lyp)
@@ -46,10 +48,13 @@ def label(layout, cell, name, box, net):
 
 
 def write_block(draw, path):
-    """Draw one block alone into path, for checking it apart from the stage, and list its pins."""
+    """Draw a block alone into path (its folder made if need be), print its size and list its pins
+    where draw returns them beside the cell."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, pins = draw(layout)
+    drawn = draw(layout)
+    cell, pins = drawn if isinstance(drawn, tuple) else (drawn, {})
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
     box = cell.dbbox()
     print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um")

@@ -15,7 +15,7 @@ import capacitors  # noqa: E402
 import devices  # noqa: E402
 import ota  # noqa: E402
 import switches  # noqa: E402
-from layers import LABEL_PURPOSE, LAYERS, label, layer  # noqa: E402
+from layers import LABEL_PURPOSE, LAYERS, label, layer, write_block  # noqa: E402
 
 # FLOORPLAN
 # From the bottom: the OTA with its CMFB switches, channel 1, the switch row, channel 2, the array.
@@ -292,13 +292,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"mdac {box.width():.2f} x {box.height():.2f} um")
+    write_block(draw, path)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import sys
 import klayout.db as db
 
 import devices
+from devices import box_nm, nm, um as box_um
 from layers import label, layer, write_block
 
 KINDS = {"n": "nfet_01v8", "nl": "nfet_01v8_lvt", "p": "pfet_01v8"}
@@ -127,18 +128,6 @@ STRAP = 800             # met4 joining top plates
 DROP_PAD = 500          # met3 of a top plate drop
 DROP_RISER = 480        # met2 of a top plate drop, along the riser
 SHEET_CLOSE = 500       # closes the gaps between neighbouring bottom plates
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box_nm(box):
-    return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
-
-
-def box_um(box):
-    return db.DBox(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 
 def trans_nm(trans):

@@ -57,14 +57,76 @@ before. A reset leaves
 the sequencer ready for a calibration frame, and every reset calibrates (four forced frames: A +1,
 A -1, B +1, B -1) before normal frames start. A rising edge of cal_start asks for one more.
 
-## Layout of the MDAC stage
+## Layout
 
-One MDAC stage is drawn by a Python klayout.db script, `layout/mdac.py`, with the OTA and its
-CMFB switches at the bottom, the row of signal switches above them, and the capacitor array on top.
-The stage is 68.21 um by 210.72 um (14,373 um2). `make layout` writes `build/layout/mdac.gds`,
-which is not committed.
+Every block is drawn by its own short Python klayout.db script in `layout/`, on the device, via and
+MIM functions of `layout/devices.py`, with every placement and route stated in the script. `make
+layout` writes each block's GDS into `build/layout/`, which is not committed, and `make plots` draws
+the pictures in `doc/`.
+
+### The analog core
+
+![Analog core](doc/adc_core_layout.png)
+
+`layout/adc_core.py` places the blocks of cells/adc_core.spice. The core is 410.00 um by
+355.63 um (145,806 um2).
+
+- Stage A (mirrored) and stage B face each other across a gap of 273.58 um, each with its port edge
+  to the gap. Their port rows run on into the gap on met4. The outputs cross to the other stage's
+  inputs on four met4 tracks under the bands, the shared lines (vrefp, vrefn, vcm, vtop) run across
+  the gap from stage to stage, and stage B's aux inputs rest on vcm and its aux select on vss.
+- ctrl lies under the port bands, its stage A pins under stage A's control rows and its stage B
+  pins under stage B's. Each comparator stands over the bands beside its stage, its sense pins
+  down: sp and sn leave the stage on their rows and run under the comparator, ps climbs beside it
+  to its top. The bias sits between the comparators with iota, icmp and vtop routed alike to both
+  sides.
+- The decoupling is one block a net above the stages: 4 x 50 um MIM units on vrefp, vcm and vrefn
+  (20 pF each) and 2 on vtop (10 pF), under a met5 sheet each. Each block feeds its line in the gap
+  through a met4 jog in the top channel and a met3 drop beside the comparators.
+- vss and vdd are met5 buses under the stages and over the comparators, joined by met3 trunks at the
+  gap's sides. Every block's met3 straps reach a bus.
+- The outputs of the stages (outp_a and the others) are labelled on their crossing tracks, for the
+  benches that probe them.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| vrefp, vcm, vrefn | top, over their decoupling blocks | met5 | x 0.7 to 103.7, 120.1 to 223.1, 307.0 to 410.0 |
+| vss, vdd | left | met5 | y 1.0 to 5.0, 7.0 to 11.0 |
+| vinp, vinn | left, under stage A | met4 | y 12.6, 14.0 |
+| da, force_val, force_a, zero_a, sel_in, p1, pd, p2, zero_b, force_b, dbq | bottom | met3 | x 115.0, 137.9, 145.2, 168.3, 175.6, 201.2, 204.8, 207.6, 230.3, 246.5, 286.1 |
+
+| Block | Size (um) | Area (um2) | Count |
+|---|---|---|---|
+| MDAC stage | 68.21 x 229.12 | 15,629 | 2 |
+| comparator | 50.00 x 89.89 | 4,495 | 2 |
+| bias | 70.95 x 45.98 | 3,262 | 1 |
+| ctrl | 173.93 x 11.91 | 2,072 | 1 |
+| decoupling, 2 x 2 units (vrefp, vcm, vrefn) | 103.70 x 103.00 | 10,681 | 3 |
+| decoupling, 1 x 2 units (vtop) | 51.70 x 103.00 | 5,325 | 1 |
+
+signoff/adc_core.toml lists adc_core alone, so signoff extracts it flat and whole. Its schematic is
+cells/adc_core.spice without the estimated wire loads, which the drawing replaces (`make
+extracted` writes it into `build/schematic/`). The core is simulated on the project's own
+extraction with equal fingers merged, which signoff checks against the schematic.
+
+The abstract `lef/adc_core.lef` is Magic's `lef write` of the built GDS (`make lef`, with
+`layout/lef.tcl`), committed, and the configuration holds it equal to a fresh one. signoff's lef
+check judges it: its size, each pin on its own net's metal, all other metal under OBS. Every pin
+touches the boundary, and its pins are the ports of `cells/adc_core.v` (tests/test_core_view.py).
+
+`cells/adc_core.v` is a Verilog view of the core for digital simulation: its ports are the
+schematic's, and behind them two ideal stages of gain 1.8 and their comparators follow p1 and p2,
+the control latches and power-down as ctrl does. vinp, vinn and the references are real-valued
+inputs in volts. A cocotb test (tests/test_core_view.py) runs the logic against it: after reset's
+calibration, and again once the measured word is in use, seven DC levels from -0.57 to +0.58 V
+convert to codes within 1 LSB of the ideal line.
+
+### MDAC stage
 
 ![MDAC stage](doc/mdac_layout.png)
+
+`layout/mdac.py` draws one stage with the OTA and its CMFB switches at the bottom, the row of signal
+switches above them and the capacitor array on top. It is 68.21 um by 229.12 um (15,629 um2).
 
 - The 72 signal units of 27 fF (C_S 16 and C_F 20 a side) and the CMFB's 6 sense units sit in a
   9 x 9 array with a ring of 40 dummy units on vss. Columns run P N N P C N P P N, each column the
@@ -75,19 +137,35 @@ which is not committed.
   rows.
 - topp and topn come down from the array on mirrored met5 columns over a met4 vss sheet, which
   keeps the aux inputs off the summing nodes (see the note on top-plate coupling).
-- Every port and every net that a bench probes or splits is labelled on metal in the top cell.
-
-`layout/devices.py` holds the MOSFET, via-stack, MIM and resistor functions. Every route is
-explicit: the OTA's channel tracks and riser offsets and the switch row's risers and jogs are stated
-in tables, and the n half of each block takes the mirror of the p half's entries. The picture is
-made by `make plots` (`layout/plot.py`) from the built GDS.
+- Every port leaves the stage on a met4 row of the port band at the bottom of channel 1, at a
+  0.8 um pitch to the stage's left edge, with vss rows between the outputs, the other stage's
+  inputs, the rest and the controls. sp and sn leave channel 2 on two more rows (see the note on
+  drawing the core).
 
 signoff/mdac.toml judges the drawn stage alone: zero DRC errors in the kit's KLayout deck and in
-Magic's rules, an LVS match, and ota_dc_gain on the extracted stage at every corner. Magic's netlist
-has every finger as a device. The stage is simulated everywhere with the project's own extraction
-(`make extracted`), in which `layout/merge_fingers.py` merges equal parallel fingers into one
-device with m and mult set to their count and keeps every wire capacitor (see the note on the
-extracted run time). signoff checks that this netlist matches the schematic.
+Magic's rules, an LVS match, and ota_dc_gain on the extracted stage at every corner.
+
+### Comparator, bias and ctrl
+
+- `layout/comparator.py` (50.00 x 89.89 um): the preamplifier pair as a common-centroid quad with
+  dummy end fingers, its two load resistors side by side between dummies, the latch pairs and the
+  input switches mirrored about the axis, the two coupling capacitors side by side. Mirrored
+  terminals take mirrored wires, which keeps the offset of the wiring near 0.7 mV (see the note on
+  the comparator's wiring offset). signoff/comparator.toml runs comp_offset on it with 30 samples
+  at every corner.
+- `layout/bias.py` (70.95 x 45.98 um): the 13 NMOS mirror units in one row with a dummy at each
+  end, the unit in the middle of the K = 4 quad, the PMOS pair side by side, the resistors as a
+  stack with dummies. signoff/bias.toml runs bias_startup on it.
+- `layout/ctrl.py` (173.93 x 11.91 um): 148 devices in one row of 42 static gates with shared rails,
+  drawn by a small gate function, one met2 riser a terminal and one met3 track a net. Its DRC and
+  LVS are judged inside the whole core.
+
+In signoff/gilt_radix.toml every leaf is extracted: the stage and the comparator with their equal
+fingers merged (`make extracted`), the bias and ctrl as Magic writes them. Only the wires between
+the blocks stay estimates there (cells/adc_core.spice). `layout/merge_fingers.py` merges equal
+parallel fingers into one device with m and mult set to their count and keeps every wire
+capacitor (see the note on the extracted run time), and signoff checks that each such netlist
+matches the schematic.
 
 ## Error model
 
@@ -100,7 +178,7 @@ a decision is +1 where the sample is above the comparator threshold. The calibra
 the first decision of a stage with zero input, as the logic does.
 
 Every parameter comes from ngspice runs that the bench makes itself at its own corner, in its own
-run folder, on the extracted stage and the schematic comparator, bias and ctrl. Each block run is
+run folder, on the extracted stage, comparator, bias and ctrl. Each block run is
 a plain deck under `benches/`, which `gilt_radix/blocks.py` fills in with the corner's header at the
 temperature it needs, and each can be run alone with `signoff sim signoff/gilt_radix.toml NAME`,
 NAME being the deck's name:
@@ -226,65 +304,69 @@ valid after pd falls with the last one before it. See the note on power-down.
 ## Results
 
 Every row, with the figure, the run that made it and where it comes from. Each figure is from the
-CI run of commit 44ba81f (`.ci/run` on a fresh clone with an empty HOME, see Run time), the logic's
-from the CI run of 587807d, whose other figures equal those of 44ba81f, and
-`signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means the drawn
-MDAC stages with their wire capacitances, fingers merged as above. The comparators, the bias and
-ctrl are schematics with junction areas and estimated wire loads, so the converter's rows mix both,
-and signoff labels them schematic. "Model" figures come from the error model with parameters from
-ngspice runs at the same corner. Mismatch rows use signoff's fixed seeds.
+CI run of commit a4b3b4e (`.ci/run` on a fresh clone with an empty HOME, see Run time), and
+`signoff sim signoff/CONFIG.toml BENCH --corner C` makes it again. Every block is drawn and
+extracted. "Leaves extracted" means signoff/gilt_radix.toml: the stages and the comparators with
+their fingers merged, the bias and ctrl as Magic extracts them, and only the wires between the
+blocks estimated in cells/adc_core.spice. "Whole core extracted" means signoff/adc_core.toml: the
+drawn core extracted flat, its top-level wires included. "Model" figures come from the error model
+with parameters from ngspice runs on the extracted leaves at the same corner. Mismatch rows use
+signoff's fixed seeds.
 
 | Row | Limit | Figure | Corner | From | Run | State |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 66 dB | 83.90 / 79.92 / 78.01 dB | tt / ss / ff | extracted | ota_gain, in both configurations | met |
-| mdac_settling | at most 0.6 mV | 0.136 mV at -40 C, 0.0935 mV at 125 C | ss, 1.62 V | extracted stages, schematic comparators | mdac_settle | met |
-| comparator_offset | within 25 mV at 3 sigma | -4.06 / +4.06, -2.88 / +2.83, -7.67 / +7.88 mV | tt / ss / ff, 30 samples | schematic | comp_offset | met |
-| inl_over_temperature | at most 2 LSB | 0.152 / 0.177 / 0.156 LSB at -40 C, 0.176 / 0.162 / 0.160 LSB at 125 C | tt / ss / ff, each trimmed at 25 C | model | model | met |
-| sndr | at least 58 dB | 60.53 dB | ss, 125 C | model | model | met |
-| power | at most 4 mW | 1.80 mW | tt | extracted stages, other blocks schematic | convert | met |
-| conversion_typical | at most 1 LSB | 0.1065 LSB (samples 0.0492 to 0.1065) | tt, 3 samples | extracted stages, other blocks schematic | convert | met |
-| conversion_corners | at most 1 LSB | 0.0978 / 0.1034 / 0.0816 LSB | tt / ss / ff | extracted stages, other blocks schematic | convert | met |
-| model_agreement | at most 1 LSB RMS | 0.0903 / 0.0831 / 0.1646 LSB | tt / ss / ff | model against extracted stages | convert | met |
-| ota_phase_margin | at least 60 deg | 81.20 / 79.92 / 75.90 deg | tt / ss / ff | extracted | ota_loop | met |
-| cmfb_phase_margin | at least 45 deg | 86.13 / 89.62 / 81.91 deg | tt / ss / ff | extracted | ota_loop | met |
-| booster_phase_margin | at least 45 deg | 62.68 / 63.31 / 63.48 deg | tt / ss / ff | extracted | ota_loop | met |
-| bias_startup | at most 5 us | 0 / 0.0072 / 0.0064 us | tt / ss / ff | schematic | bias_startup | met |
+| ota_dc_gain | at least 66 dB | 83.93 / 79.92 / 78.05 dB | tt / ss / ff | extracted stage | ota_gain, in gilt_radix and mdac | met |
+| mdac_settling | at most 0.6 mV | 0.1061 mV at -40 C, 0.0609 mV at 125 C | ss, 1.62 V | leaves extracted | mdac_settle | met |
+| comparator_offset | within 25 mV at 3 sigma | -6.28 / +8.03, -3.64 / +5.85, -14.13 / +12.06 mV | tt / ss / ff, 30 samples | extracted comparator (Magic's netlist) | comp_offset in signoff/comparator.toml | met |
+| comparator_offset | within 25 mV at 3 sigma | -6.02 / +7.88, -3.68 / +5.93, -12.50 / +10.28 mV | tt / ss / ff, 30 samples | extracted comparator, fingers merged | comp_offset in gilt_radix | met |
+| inl_over_temperature | at most 2 LSB | 0.132 / 0.155 / 0.147 LSB at -40 C, 0.156 / 0.165 / 0.147 LSB at 125 C | tt / ss / ff, each trimmed at 25 C | model | model | met |
+| sndr | at least 58 dB | 60.55 dB | ss, 125 C | model | model | met |
+| power | at most 4 mW | 1.80 mW | tt | leaves extracted | convert | met |
+| conversion_typical | at most 1 LSB | 0.0965 LSB (samples 0.0363 to 0.0965) | tt, 3 samples | leaves extracted | convert | met |
+| conversion_corners | at most 1 LSB | 0.1027 / 0.0988 / 0.0906 LSB | tt / ss / ff | leaves extracted | convert | met |
+| conversion_corners | at most 1 LSB | 0.1286 / 0.1280 LSB | tt / ss | whole core extracted | convert in signoff/adc_core.toml | met |
+| model_agreement | at most 1 LSB RMS | 0.0613 / 0.1243 / 0.2136 LSB | tt / ss / ff | model against leaves extracted | convert | met |
+| ota_phase_margin | at least 60 deg | 81.22 / 79.78 / 75.95 deg | tt / ss / ff | extracted stage | ota_loop | met |
+| cmfb_phase_margin | at least 45 deg | 86.20 / 89.65 / 82.04 deg | tt / ss / ff | extracted stage | ota_loop | met |
+| booster_phase_margin | at least 45 deg | 62.69 / 63.31 / 63.49 deg | tt / ss / ff | extracted stage | ota_loop | met |
+| bias_startup | at most 5 us | 0.0144 / 0.0487 / 0.0079 us | tt / ss / ff | extracted bias | bias_startup, in gilt_radix and bias | met |
 | logic_bench | 0 failures | 0 | tt | RTL | logic_sim | met |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL | logic_sim | met |
 | logic_violations | 0 | 0 | slow and fast | flow | logic_flow | met |
 | logic_setup_slack | at least 0 ns | 99.485 ns | slow and fast, 5 % derate | flow | logic_flow | met |
 | logic_hold_slack | at least 0 ns | 0.098 ns | slow and fast, 5 % derate | flow | logic_flow | met |
-| sndr_stretch | at least 60 dB (stretch) | 60.53 dB | ss, 125 C | model | model | met |
-| inl_stretch | at most 1 LSB (stretch) | 0.177 LSB | -40 and 125 C | model | model | met |
-| pd_current (own row) | at most 1 uA | 0.0207 uA (11.5 uA at ff, 125 C, not a row) | tt | extracted stages, other blocks schematic | wake | met |
-| wake (own row) | at most 10 us | 0.569 / 0.694 / 0.569 us | tt / ss / ff | extracted stages, other blocks schematic | wake | met |
+| sndr_stretch | at least 60 dB (stretch) | 60.55 dB | ss, 125 C | model | model | met |
+| inl_stretch | at most 1 LSB (stretch) | 0.165 LSB | -40 and 125 C | model | model | met |
+| pd_current (own row) | at most 1 uA | 0.0209 uA (0.0148 uA at ss, 10.6 uA at ff and 125 C, not rows) | tt | leaves extracted | wake | met |
+| wake (own row) | at most 10 us | 0.569 / 0.569 / 0.569 us | tt / ss / ff | leaves extracted | wake | met |
 | logic area (own stretch row and goal) | at most 30,000 um2 | 45,442 um2 (4,617 cells) | tt | flow | logic_flow | missed, in signoff/pending |
 
-The drawn stage alone (signoff/mdac.toml) passes DRC in both decks, LVS and the extraction check,
-and gives the same ota_dc_gain figures; its run ends in SIGNOFF PASS. signoff/gilt_radix.toml ends
-in SIGNOFF OPEN: every row passes, and the goal on the logic's area is missed and stands in
-signoff/pending. The four planted faults are caught: no_startup fails bias_startup (999 us at tt
-and ss, 21.7 us at ff), ota_current (each OTA bias sink sized at three units) fails sndr with
-36.80 dB at ss and 125 C, logic_weight_order (every weight prepared with stage A's inverse radix)
-fails logic_bench with 7,730 failed checks, and input_via (signoff/mdac.toml) fails LVS.
+signoff/mdac.toml, signoff/comparator.toml, signoff/bias.toml and signoff/adc_core.toml end in
+SIGNOFF PASS: each drawn block passes DRC in both decks, LVS and the extraction check, the core's
+abstract passes the lef check and equals a fresh one. signoff/gilt_radix.toml ends in SIGNOFF
+OPEN: every row passes, and the goal on the logic's area is missed and stands in
+signoff/pending. The four planted faults are caught: no_startup (the start-up device left out of
+the drawn bias) fails bias_startup with 999.01 us at tt and ss, ota_current (each OTA bias sink
+drawn as three units) fails sndr with 37.71 dB at ss and 125 C, logic_weight_order fails
+logic_bench with 7,408 failed checks, and input_via (signoff/mdac.toml) fails LVS.
 
-The quieter OTA meets the SNDR stretch row with 0.53 dB to spare at ss and 125 C. Its thermal noise
-referred to the input is 165 uV there (270 uV before), and the sampled noise is 3.9 times plain
-kT/C (12.9 before). The boosters were the largest noise term, not the sinks: the note on the OTA
-noise has the .noise table by device group before and after. The price is 0.08 mW at tt and the
-settling of a full-scale step at ss and -40 C, 0.136 mV against 0.061 mV before, because the input
-pair now carries more current than a PMOS branch and a fold node rises until its booster saturates
-during slewing (see the note on settling after slewing).
+The drawn comparator's offset spreads more than the schematic's (-14.13 / +12.06 mV at ff against
+-7.67 / +7.88 mV), from per-finger mismatch and its wiring, and keeps 10.9 mV to the limit (see
+the notes on the comparator's layout). Its wiring was drawn mirror for mirror, which brought the
+offset of the nominal comparator from 4.41 mV on a first layout to 0.67 mV.
 
-Other figures of the same runs: the convert runs measure radices of 1.8010 and 1.8004 at tt, 1.8005
-and 1.8005 at ss, 1.8009 and 1.8008 at ff, and the model predicts them within 0.0006. The offsets
-measured by the calibration are 0 LSB at tt and ss, -0.25 LSB at ff and +3.75, -2.50 and +0.75 LSB
-on the three tt samples. Every run codes the -0.59 V level as 8 and the +0.59 V level as 1015 after
-the offset is removed, and in every run the logic's codes equal the product code of their records
-under the word on its trim pins. adc_core draws 1.04 mW at ss and 3.33 mW at ff in the same runs.
-The logic's power is not in these figures, because it runs under d_cosim. The flow reports
-0.0785 mW for it at tt with the switching activity of normal frames, and 0.0086 mW with pd high and
-p1 running (see the note on the logic in power-down). The model gives 60.38 dB at tt and 125 C and 60.32 dB at ff and 125 C.
+Other figures of the same runs: the convert runs on the leaves measure radices of 1.8009 and
+1.8007 at tt, 1.8010 and 1.8008 at ss, 1.8008 and 1.8011 at ff; the whole core 1.8018 and 1.8004
+at tt and 1.8008 and 1.8008 at ss. The offsets measured by the calibration are 0 LSB at tt and ss,
++0.25 LSB at ff and +2.50, +1.00 and -7.50 LSB on the three tt samples. Every run, the whole core's
+too, codes the -0.59 V level as 8 and the +0.59 V level as 1015 after the offset is removed, and in
+every run the logic's codes equal the product code of their records under the word on its trim
+pins. adc_core draws 1.04 mW at ss and 3.34 mW at ff on the leaves, and the whole extracted core
+1.80 mW at tt and 1.04 mW at ss. The logic's power is not in these figures, because it runs under
+d_cosim. The flow reports 0.0785 mW for it at tt with the switching activity of normal frames, and
+0.0086 mW with pd high and p1 running (see the note on the logic in power-down). The model gives
+60.37 dB at tt and 125 C and 60.12 dB at ff and 125 C, and 164 uV of thermal noise referred to the
+input at ss and 125 C.
 
 ota_loop takes the loop gain of the stage in amplify, loaded by a second stage that samples and by
 a comparator, with Tian's probe at the gates of the input pair, of the CMFB sinks and of each
@@ -294,62 +376,66 @@ hand (tests/test_loopgain.py).
 
 ### Run time
 
-`.ci/run` on a fresh clone of 44ba81f with an empty HOME took 972 s wall (16.2 minutes) and
-6,776 CPU-s on 8 cores (`/usr/bin/time` around it). Each bench makes every simulation it reads in
-its own run folder. signoff does not report CPU time by bench, so the table gives the CPU time of
-one run, measured by hand with `/usr/bin/time signoff sim signoff/gilt_radix.toml BENCH` at the
-corner named on the tree of 44ba81f or its merged parts, times the runs that CI makes. The
-logic_flow figure is its own print in the CI run. The runs by hand had the machine to themselves
-or nearly, so the estimates add up to less than the CI run measured.
+`.ci/run` on a fresh clone of a4b3b4e with an empty HOME took 1,647 s wall (27.5 minutes) and
+9,088 CPU-s on 6 cores (`taskset -c 2-7`, beside a 2-core run of the same commit; `/usr/bin/time`
+around it).
+Each bench makes every simulation it reads in its own run folder. signoff does not report
+CPU time by bench, so the table gives the CPU time of one run, measured by hand with `/usr/bin/time
+signoff sim signoff/CONFIG.toml BENCH` at the corner named on the drawn leaves, times the runs that
+CI makes. The logic_flow figure is its own print in the CI run.
 
 | Bench | One run (CPU-s) | Runs in CI | CPU-s in CI, estimate |
 |---|---|---|---|
-| convert, nominal, with the model's block runs | 337 (tt) | 3 | 1,011 |
-| convert, mismatch sample, no model | 240 (tt, from a run of the nominal and two samples, 816 CPU-s) | 3 | 720 |
-| model, block runs at 25 C and at the row's temperature | 206 (ss, 125 C) | 6, and 1 for the fault ota_current | 1,442 |
-| logic_flow | 1,364 (CI of 587807d) | 1 | 1,364 |
-| wake | 152 / 179 / 133 (tt / ss / ff, on the stage before the quieter OTA) | 3 | 464 |
-| comp_offset | 4.7 (tt, nominal) | 90 | 423 |
-| ota_gain | 45.8 (tt) | 3 in each configuration | 275 |
-| mdac_settle | 127.8 (ss, -40 C) | 2 | 256 |
+| convert, nominal, with the model's block runs, leaves extracted | 438 (tt, comparator merged) | 3 | 1,314 |
+| convert, mismatch sample, no model | 300 (tt, estimate: 240 on the schematic leaves and 60 for the extracted ones) | 3 | 900 |
+| model, block runs at 25 C and at the row's temperature | 307 (tt, 125 C) | 6, and 1 for the fault ota_current | 2,149 |
+| logic_flow | 1,248 (CI of a4b3b4e) | 1 | 1,248 |
+| wake | 217 (tt) | 3 | 651 |
+| adc_core, whole core extracted: DRC, LVS, extraction check, lef and two convert runs | 581 (`signoff run -j 2 signoff/adc_core.toml`) | 1 | 581 |
+| comp_offset in gilt_radix | 4.9 (tt, nominal) | 90 | 441 |
+| signoff/comparator.toml: DRC, LVS and comp_offset | 400 (`signoff run -j 2`) | 1 | 400 |
+| mdac_settle | 178 (ss, mean of -40 and 125 C) | 2 | 356 |
+| ota_gain | 45.8 (tt) | 3 in each of gilt_radix and mdac | 275 |
 | ota_loop | 52.5 (tt) | 3 | 158 |
 | logic_sim | 67 | 1, and 1 for the fault logic_weight_order | 134 |
-| bias_startup | 6.9 (tt) | 3, and 3 for the fault no_startup | 41 |
-| DRC, LVS and extraction of the stage, its LVS fault, the builds and pytest | | | about 100 |
-| sum of the estimates | | | 6,390 |
+| bias_startup | 14.9 (tt) | 3, and 3 for the fault no_startup | 89 |
+| signoff/bias.toml: DRC, LVS and bias_startup | 37 | 1 | 37 |
+| builds and extractions, DRC and LVS of the stage and its LVS fault, pytest | | | about 300 |
+| sum of the estimates | | | 9,033 |
 
-The model's block runs take 125 to 151 CPU-s at one temperature in CI (the block_cpu_s figures of
-the model bench). Each of the six model runs and three nominal convert runs now makes its own sets,
-15 sets where the shared folder of the earlier runs made 9, which costs about 800 CPU-s more. The
-CPU time of CI still fell from 8,880 CPU-s (fresh clone of 1892a22) to 6,776 and then 7,315 with
-the logic's clocks stopped in power-down, because the smaller logic's flow takes 1,004 to 1,364
-CPU-s instead of 2,953. On 2 cores (`taskset -c 0,1`) CI took 3,516 s, 59 minutes of the 120 that
-CI allows.
+CI rose from 7,204 CPU-s (schematic leaves) to 9,088. The new configurations take about 1,020 of
+that (adc_core 581, comparator 400, bias 37), and the drawn leaves about 870 in
+signoff/gilt_radix.toml, most of it in the convert and model runs, whose netlists grew: one
+convert run took 397 CPU-s with ctrl a schematic, 406 with ctrl extracted, 489 with the
+comparators extracted as Magic writes them and 438 with their fingers merged (runs by hand at tt).
+A conversion on the whole extracted core costs less than one on the leaves, because it makes no
+model block runs.
 
 Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
-| `.ci/run` on 8 cores | 1,011 s wall (16.8 min), 7,204 CPU-s, the figures of 587807d | fresh clone of 75f9747, empty HOME |
-| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run below) | 1,300 s wall (21.7 min), 7,315 CPU-s, the same figures but the logic's (logic clocks stopped in power-down) | fresh clone of 587807d, empty HOME |
-| `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,516 s wall (58.6 min), 6,932 CPU-s, the same figures | fresh clone of c866b6a, empty HOME |
-| `.ci/run` on 8 cores | 1,026 s wall (17.1 min), 7,214 CPU-s, the same figures and the logic_area row | fresh clone of c866b6a, empty HOME |
+| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit) | 1,647 s wall (27.5 min), 9,088 CPU-s, the figures above | fresh clone of a4b3b4e, empty HOME |
+| `.ci/run` on 8 cores | 999 s wall (16.7 min), 6,772 CPU-s, schematic leaves | fresh clone of da737ba, empty HOME |
+| `.ci/run` on 8 cores | 1,011 s wall (16.8 min), 7,204 CPU-s, schematic leaves | fresh clone of 75f9747, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,516 s wall (58.6 min), 6,932 CPU-s, schematic leaves | fresh clone of c866b6a, empty HOME |
 | `.ci/run` on 8 cores | 1,356 s wall (22.6 min), 8,880 CPU-s | fresh clone of 1892a22, empty HOME |
-| `.ci/run` on 8 cores | 1,462 s wall (24.4 min), 9,662 CPU-s | fresh clone of cb6fff9, empty HOME |
 | `.ci/run` on 8 cores | 2,003 s wall (33 min), 12,068 CPU-s | fresh clone of 637db15, empty HOME |
 
 signoff starts the runs in the order of the specification's rows, and the logic's rows come near
 the end. `make check` therefore lets signoff run twice as many runs at once as there are cores, and
-our own ngspice runs take a nice value of 10, so the flow gets the cores it asks for. In the run of
-44ba81f the spec checks of signoff/gilt_radix.toml took 856 s and its faults 93 s after them. The
-flow bench states a 60-minute limit (`minutes = 60`), for a 2-core machine.
+our own ngspice runs take a nice value of 10, so the flow gets the cores it asks for. The five
+configurations start together, so the whole core's two long conversions run from the start. In the
+run of a4b3b4e the faults of signoff/gilt_radix.toml took 99 s after its spec checks. The flow
+bench and the whole core's convert runs state a 60-minute limit (`minutes = 60`), for a 2-core
+machine.
 
 The convert bench runs KLU with `set xtrtol=7`. Against the first converter's deck (SPARSE 1.3, trtol 1
 from the XSPICE devices) a schematic run at tt took 409 CPU-s instead of 1,001, and the code values of
 the nine levels agreed within 0.06 LSB: two end levels took other decision paths, which the
 redundancy brings to values 0.058 LSB apart (signoff sim at tt, both decks, schematic). The comparator
-offset bench now searches by successive approximation in 6 to 8 CPU-s a run instead of 36. The two
-configurations run side by side in `make check`, so the drawn stage's checks overlap the convert
+offset bench now searches by successive approximation in 5 to 8 CPU-s a run instead of 36. The
+configurations run side by side in `make check`, so the drawn blocks' checks overlap the convert
 runs. signoff chooses the order of the runs within a configuration, and no setting of the project
 changes it.
 
@@ -362,23 +448,23 @@ in the design review notes. So are the crossing runs (`make crossings`).
 The sign-off tool `signoff` is needed. It is the project's sign-off, and only a run whose last line
 reads SIGNOFF PASS is signed off. `signoff/pending` lists what is not met or not built yet, and a
 whole run ends with SIGNOFF OPEN while a row of it fails. Every binding row is met. The list now
-holds the blocks that are not drawn yet (comparator, bias, ctrl and the whole core), whose locked
-limits files no configuration includes yet, and the goal on the logic's area while it is missed.
+holds only the goal on the logic's area, which is missed.
 
 | Command | What it does |
 |---|---|
 | `make rtl` | Compiles the logic with Icarus into `build/rtl/logic` |
-| `make layout` | Draws the MDAC stage into `build/layout/mdac.gds` |
-| `make extracted` | Extracts it with Magic through signoff and merges its fingers into `build/merged/mdac.spice` |
+| `make layout` | Draws every block and the whole core into `build/layout/` |
+| `make extracted` | Extracts the stage, the comparator and the whole core with Magic through signoff and merges their fingers into `build/merged/`, and writes the core's schematic without its wire loads into `build/schematic/` |
+| `make lef` | Writes the core's abstract with Magic into `build/lef/adc_core.lef`; `lef/adc_core.lef` is the committed copy |
 | `make convert` | The typical conversion: the model's block runs, calibration at transistor level, the table of levels, codes and errors, and the model's agreement |
 | `make trim` | The production trim at TRIM_CORNER and TRIM_TEMP: the model's 25 C calibration frames through the RTL, its weight word applied on the trim pins |
 | `make flow` | The logic through the stock OpenROAD flow into `build/flow`, as the logic_flow bench runs it |
-| `make check` | The test command: builds the RTL and the stage, runs `signoff run` whole on each configuration in `signoff/` side by side, then the pytest tests |
+| `make check` | The test command: builds the RTL, the layouts, the extractions and the abstract, runs `signoff run` whole on each configuration in `signoff/` side by side, then the pytest tests |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make threshold-shift` | Both comparator thresholds moved by +47 mV and by -47 mV, in patched copies of the project |
 | `make offset-readback` | The comparator offset search on known offsets of +30 mV and -30 mV placed in series with its input, in patched copies |
 | `make wake-code` | adc_core with the logic through 11 us of power-down at tt: the first valid code after it against the last one before it |
-| `make plots` | The layout picture and the datasheet's curves in `doc/`, the curves from the model runs of the last whole signoff run |
+| `make plots` | The pictures of the stage and of the core and the datasheet's curves in `doc/`, the curves from the model runs of the last whole signoff run |
 | `.ci/run` | What CI runs: installs the pip packages, prints `signoff/pending`, then `make check` |
 
 The tools come with the machine: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, KLayout
@@ -390,8 +476,9 @@ matplotlib, cocotb and pytest with pip.
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file: ota, cmfb, insampler, mdac, comparator, bias, ctrl and adc_core |
-| `layout/` | The klayout.db script of the MDAC stage and its blocks, the finger merge and the picture script |
+| `cells/` | One block a file: ota, cmfb, insampler, mdac, comparator, bias, ctrl and adc_core, and the Verilog view adc_core.v |
+| `layout/` | The klayout.db scripts of the stage and its blocks, the comparator, the bias, ctrl and the whole core, the finger merge, the LEF script and the picture script |
+| `lef/` | The core's abstract, written by `make lef` |
 | `rtl/` | The logic: sequencer, word engine, product code and the top gilt_radix_logic |
 | `flow/` | The stock OpenROAD flow's configuration, constraints and report script for the logic |
 | `benches/` | ngspice testbenches (the model's block runs and the wake bench among them), the convert, model, ota_loop, wake_code, logic_sim and logic_flow commands, the trim procedure, the datasheet curves and the crossing corners |

@@ -103,52 +103,54 @@ word (doc/trim.md has the procedure and its run on the RTL).
 
 ## Performance
 
-Every figure below is from the CI run of commit 44ba81f (`.ci/run` on a fresh clone, signoff's own
-runs), and `signoff sim signoff/gilt_radix.toml BENCH --corner C` makes it again. "Extracted" means
-the drawn MDAC stage with its wire capacitances; the comparators, the bias and ctrl are schematics
-with junction areas and estimated wire loads. "Model" figures come from the error model, whose
-parameters come from ngspice runs at the same corner, and its noise figures are estimates from
+Every figure below is from the CI run of commit a4b3b4e (`.ci/run` on a fresh clone, signoff's own
+runs), and `signoff sim signoff/CONFIG.toml BENCH --corner C` makes it again. Every block is drawn
+and extracted. "Leaves extracted" means the stages and comparators with their fingers merged and
+the bias and ctrl as Magic extracts them, with the wires between the blocks estimated
+(signoff/gilt_radix.toml). "Whole core extracted" is the drawn core extracted flat
+(signoff/adc_core.toml). "Model" figures come from the error model, whose parameters come from
+ngspice runs on the extracted leaves at the same corner, and its noise figures are estimates from
 .noise. The corners are tt (1.8 V, 25 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 125 C,
 passives low). The model's linearity rows run each process corner and supply at -40 and 125 C.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| INL at -40 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.152 LSB | 0.177 LSB | 0.156 LSB | model | model |
-| INL at 125 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.176 LSB | 0.162 LSB | 0.160 LSB | model | model |
-| INL at 25 C | none | 0.160 LSB | 0.142 LSB | 0.139 LSB | model | model |
-| DNL at -40 / 125 C | none | 0.172 / 0.203 LSB | 0.172 / 0.156 LSB | 0.203 / 0.219 LSB | model | model |
-| SNDR at 125 C, -0.5 dBFS | at least 58 dB at ss (60 dB stretch) | 60.38 dB | 60.53 dB | 60.32 dB | model | model |
-| SNDR at -40 C, -0.5 dBFS | none | 60.81 dB | 60.88 dB | 60.77 dB | model | model |
-| thermal noise referred to the input, 125 C | none | 177 uV | 165 uV | 189 uV | model | model |
-| code error of nine DC levels after calibration | at most 1 LSB | 0.098 LSB | 0.103 LSB | 0.082 LSB | extracted stages | convert |
-| the same on three mismatch samples | at most 1 LSB | 0.049 to 0.107 LSB | | | extracted stages | convert |
-| model against transistors, RMS | at most 1 LSB | 0.090 LSB | 0.083 LSB | 0.165 LSB | model and extracted stages | convert |
-| power of adc_core | at most 4 mW at tt | 1.80 mW | 1.04 mW | 3.33 mW | extracted stages | convert |
-| OTA DC gain over the swing | at least 66 dB | 83.90 dB | 79.92 dB | 78.01 dB | extracted | ota_gain |
-| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.136 / 0.094 mV | | extracted stages | mdac_settle |
-| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -4.06 / +4.06 mV | -2.88 / +2.83 mV | -7.67 / +7.88 mV | schematic | comp_offset |
-| stage loop phase margin | at least 60 deg | 81.20 deg | 79.92 deg | 75.90 deg | extracted | ota_loop |
-| CM loop phase margin | at least 45 deg | 86.13 deg | 89.62 deg | 81.91 deg | extracted | ota_loop |
-| booster phase margin | at least 45 deg | 62.68 deg | 63.31 deg | 63.48 deg | extracted | ota_loop |
-| bias start-up after the supply ramp | at most 5 us | 0 us | 0.0072 us | 0.0064 us | schematic | bias_startup |
-| supply current in power-down, clocks running | at most 1 uA at tt | 0.021 uA | 0.0094 uA | 11.5 uA | extracted stages | wake |
-| wake-up from pd falling | at most 10 us | 0.57 us | 0.69 us | 0.57 us | extracted stages | wake |
+| INL at -40 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.132 LSB | 0.155 LSB | 0.147 LSB | model | model |
+| INL at 125 C, trimmed at 25 C | at most 2 LSB (1 LSB stretch) | 0.156 LSB | 0.165 LSB | 0.147 LSB | model | model |
+| SNDR at 125 C, -0.5 dBFS | at least 58 dB at ss (60 dB stretch) | 60.37 dB | 60.55 dB | 60.12 dB | model | model |
+| SNDR at -40 C, -0.5 dBFS | none | 60.81 dB | 60.78 dB | 60.73 dB | model | model |
+| thermal noise referred to the input, 125 C | none | 176 uV | 164 uV | 188 uV | model | model |
+| code error of nine DC levels after calibration | at most 1 LSB | 0.103 LSB | 0.099 LSB | 0.091 LSB | leaves extracted | convert |
+| the same on the whole core | at most 1 LSB | 0.129 LSB | 0.128 LSB | | whole core extracted | convert |
+| the same on three mismatch samples | at most 1 LSB | 0.036 to 0.097 LSB | | | leaves extracted | convert |
+| model against transistors, RMS | at most 1 LSB | 0.061 LSB | 0.124 LSB | 0.214 LSB | model and leaves extracted | convert |
+| power of adc_core | at most 4 mW at tt | 1.80 mW | 1.04 mW | 3.34 mW | leaves extracted | convert |
+| the same on the whole core | | 1.80 mW | 1.04 mW | | whole core extracted | convert |
+| OTA DC gain over the swing | at least 66 dB | 83.93 dB | 79.92 dB | 78.05 dB | extracted stage | ota_gain |
+| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.106 / 0.061 mV | | leaves extracted | mdac_settle |
+| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -6.28 / +8.03 mV | -3.64 / +5.85 mV | -14.13 / +12.06 mV | extracted comparator | comp_offset |
+| stage loop phase margin | at least 60 deg | 81.22 deg | 79.78 deg | 75.95 deg | extracted stage | ota_loop |
+| CM loop phase margin | at least 45 deg | 86.20 deg | 89.65 deg | 82.04 deg | extracted stage | ota_loop |
+| booster phase margin | at least 45 deg | 62.69 deg | 63.31 deg | 63.49 deg | extracted stage | ota_loop |
+| bias start-up after the supply ramp | at most 5 us | 0.014 us | 0.049 us | 0.008 us | extracted bias | bias_startup |
+| supply current in power-down, clocks running | at most 1 uA at tt | 0.021 uA | 0.015 uA | 10.6 uA | leaves extracted | wake |
+| wake-up from pd falling | at most 10 us | 0.57 us | 0.57 us | 0.57 us | leaves extracted | wake |
 
 The model's noise at ss and 125 C: kT/C of the 0.97 pF array is 106 uV, and the noise that a stage
-samples from the other stage's amplify phase is 211 uV, a noise factor of 3.9 over plain kT/C. The
-converter's thermal noise referred to its input is 165 uV, and without noise the model gives
-61.43 dB. The OTA's noise by device group is in the note on the OTA noise.
+samples from the other stage's amplify phase is 209 uV. The converter's thermal noise referred to
+its input is 164 uV. The OTA's noise by device group is in the note on the OTA noise.
 
 The codes of every transistor run equal the product code of their records under the weight word
-on the trim pins (logic_code_mismatches 0 in all six runs), and every run codes the -0.59 V level
-as 8 and the +0.59 V level as 1015. The offsets that calibration measures are 0 LSB at tt and ss,
--0.25 LSB at ff and +3.75, -2.50 and +0.75 LSB on the three samples.
+on the trim pins (logic_code_mismatches 0 in all runs), and every run codes the -0.59 V level as 8
+and the +0.59 V level as 1015. The offsets that calibration measures are 0 LSB at tt and ss,
++0.25 LSB at ff and +2.50, +1.00 and -7.50 LSB on the three samples.
 
-The wake-up figure is the time until the bias current is within 2 % and both stages' output common
-modes within 5 mV of their values before power-down. With the logic under d_cosim at tt, the first
-code that the logic marks valid after 11 us of power-down comes 4.2 us after pd falls and equals
-the code before it (766, the same code value) (wake_code bench, outside CI, see the note on power-down). At
-ff and 125 C the power-down current is almost all leakage of ctrl's short gates, which flows while
+The wake-up figure is the time until the bias current (read as the voltage across its degeneration
+resistor) is within 2 % and both stages' output common modes within 5 mV of their values before
+power-down. With the logic under d_cosim at tt, the first code that the logic marks valid after
+11 us of power-down comes 4.2 us after pd falls and equals the code before it (766, the same code
+value) (wake_code bench on the schematic leaves, outside CI, see the note on power-down). At ff
+and 125 C the power-down current is almost all leakage of ctrl's short gates, which flows while
 converting as well.
 
 ### Linearity and spectrum
@@ -167,13 +169,13 @@ trimmed at 25 C.
 
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
-| adc_core: both stages, comparators, bias, ctrl and its control gates | 1.80 mW | extracted stages, other blocks schematic, mean supply power over nine conversions (convert) |
+| adc_core: both stages, comparators, bias, ctrl and its control gates | 1.80 mW | leaves extracted, and the whole core extracted alike, mean supply power over nine conversions (convert) |
 | logic at 4 MHz, normal frames | 0.079 mW | report_power of the routed logic at the typical Liberty, with the switching activity of its netlist simulated over 200 frames of random decisions (logic_flow) |
 | total | 1.88 mW | |
 
 The logic runs under d_cosim in the transistor runs and draws no supply current there, so its
-share comes from the flow. adc_core draws 1.04 mW at ss (1.62 V, -40 C) and 3.33 mW at ff (1.98 V,
-125 C).
+share comes from the flow. adc_core draws 1.04 mW at ss (1.62 V, -40 C) in both configurations and
+3.34 mW at ff (1.98 V, 125 C) on the leaves.
 
 ## Power-down
 
@@ -183,7 +185,7 @@ frame and keeps its words.
 
 | Part | tt, 1.8 V, 25 C | Source |
 |---|---|---|
-| adc_core | 0.021 uA (0.037 uW) | extracted stages, other blocks schematic, mean supply current over the last 5 us of a 10.5 us power-down (wake) |
+| adc_core | 0.021 uA (0.038 uW) | leaves extracted, mean supply current over the last 5 us of a 10.5 us power-down (wake) |
 | logic, p1 running | 0.0086 mW | report_power with the switching activity of a power-down simulation of the routed netlist (logic_flow) |
 
 In power-down only the logic's pd and cal_start synchronisers, its slot counter and one clock gate
@@ -212,10 +214,57 @@ two weight sets and the engine are 20,278 um2 of the area (see the note on the s
 
 ## Layout
 
+![Analog core](adc_core_layout.png)
+
+The analog core (adc_core) is a hard macro of 410.00 um by 355.63 um (145,806 um2), drawn by
+`layout/adc_core.py` with every block drawn by its own script. Stage A (mirrored) and stage B face
+each other across a gap that holds ctrl under their port bands, the bias between the comparators
+and each comparator beside its stage. The decoupling of each reference and of vtop sits above the
+stages, one block a net, with the reference pins on the top edge over their blocks. The logic's
+layout comes from the flow above and is placed beside the bottom edge, which carries the logic's
+pins.
+
+| Pin | Edge | Layer | Position (um from the lower left corner) |
+|---|---|---|---|
+| vrefp | top | met5 | x 0.70 to 103.70 |
+| vcm | top | met5 | x 120.14 to 223.14 |
+| vrefn | top | met5 | x 307.00 to 410.00 |
+| vss | left | met5 | y 1.00 to 5.00 |
+| vdd | left | met5 | y 7.00 to 11.00 |
+| vinp | left | met4 | y 12.60 |
+| vinn | left | met4 | y 14.00 |
+| da | bottom | met3 | x 115.04 |
+| force_val | bottom | met3 | x 137.94 |
+| force_a | bottom | met3 | x 145.23 |
+| zero_a | bottom | met3 | x 168.33 |
+| sel_in | bottom | met3 | x 175.62 |
+| p1 | bottom | met3 | x 201.18 |
+| pd | bottom | met3 | x 204.81 |
+| p2 | bottom | met3 | x 207.62 |
+| zero_b | bottom | met3 | x 230.34 |
+| force_b | bottom | met3 | x 246.53 |
+| dbq | bottom | met3 | x 286.14 |
+
+The abstract is `lef/adc_core.lef` (CLASS BLOCK, every pin on the boundary, all other metal as
+obstruction), and `cells/adc_core.v` is a Verilog view with the same ports for digital simulation,
+with ideal stages behind them.
+
+| Block | Size (um) | Area (um2) | Count |
+|---|---|---|---|
+| MDAC stage | 68.21 x 229.12 | 15,629 | 2 |
+| comparator | 50.00 x 89.89 | 4,495 | 2 |
+| bias | 70.95 x 45.98 | 3,262 | 1 |
+| ctrl | 173.93 x 11.91 | 2,072 | 1 |
+| decoupling of vrefp, vcm and vrefn, 20 pF each | 103.70 x 103.00 | 10,681 | 3 |
+| decoupling of vtop, 10 pF | 51.70 x 103.00 | 5,325 | 1 |
+
+Every block passes DRC in the kit's KLayout deck and in Magic's rules and matches its schematic in
+LVS: the stage, the comparator and the bias in configurations of their own, ctrl inside the whole
+core, which passes both as a whole (signoff/adc_core.toml).
+
 ![MDAC stage](mdac_layout.png)
 
-One MDAC stage is 68.21 um by 210.72 um (14,373 um2), drawn by `layout/mdac.py`. It passes DRC in
-the kit's KLayout deck and in Magic's rules and matches its schematic in LVS (signoff/mdac.toml,
-SIGNOFF PASS in the same CI run). The 72 signal units and the CMFB's 6 sense units sit in a 9 x 9
-common-centroid array with a ring of dummy units. The comparators, the bias, ctrl and the top level
-are not drawn yet, and the logic's layout comes from the flow above.
+One MDAC stage is 68.21 um by 229.12 um, with the OTA at the bottom, the switch row above it and
+the capacitor array on top. The 72 signal units and the CMFB's 6 sense units sit in a 9 x 9
+common-centroid array with a ring of dummy units. Every port leaves the stage on a met4 row to its
+left edge.
