@@ -376,10 +376,10 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the crossings of the ranges (corners in
-benches/crossings.toml), with the commands of ``make crossings`` run one at a time on the quieter
-OTA's extracted stage (fingers merged), bias_startup and comp_offset on the schematic before
-power-down was added. comp_offset ran on the nominal comparator only. mdac_settle takes its row's
-temperatures, -40 and 125 C, at each crossing's process, supply and passives.
+benches/crossings.toml), with ``make crossings`` on commit fa5dd19, every leaf drawn and extracted
+(the stage and the comparator with their fingers merged, the bias and ctrl as Magic writes them;
+4,258 CPU-s and 964 s on 6 cores). comp_offset ran on the nominal comparator only. mdac_settle
+takes its row's temperatures, -40 and 125 C, at each crossing's process, supply and passives.
 
 .. list-table::
    :header-rows: 1
@@ -391,37 +391,39 @@ temperatures, -40 and 125 C, at each crossing's process, supply and passives.
      - bias_startup (us)
      - convert code error / agreement (LSB) / power (mW)
    * - ss_hot: ss, 1.62 V, 125 C, passives high
-     - 79.69
-     - 0.136 / 0.094
-     - 84.23 / 87.32 / 65.03
-     - 0.0044
-     - 0.078 / 0.066 / 1.69
+     - 79.74
+     - 0.106 / 0.061
+     - 84.15 / 87.37 / 65.04
+     - 0.0519
+     - 0.072 / 0.087 / 1.69
    * - ff_hot_low: ff, 1.62 V, 125 C, passives low
-     - 76.78
-     - 0.088 / 0.088
-     - 76.57 / 82.68 / 63.74
-     - 0
-     - 0.122 / 0.145 / 2.49
+     - 76.80
+     - 0.038 / 0.038
+     - 76.59 / 82.80 / 63.74
+     - 0.0057
+     - 0.116 / 0.109 / 2.49
    * - ff_cold_high: ff, 1.98 V, -40 C, passives low
-     - 85.15
-     - 0.084 / 0.086
-     - 78.14 / 85.71 / 61.29
-     - 0.0068
-     - 0.055 / 0.091 / 2.06
+     - 85.16
+     - 0.033 / 0.035
+     - 78.23 / 85.81 / 61.30
+     - 0.0046
+     - 0.209 / 0.138 / 2.07
    * - ss_passives_low: ss, 1.62 V, -40 C, passives low
-     - 80.13
-     - 0.116 / 0.113
-     - 73.68 / 86.92 / 61.34
-     - 0.0028
-     - 0.085 / 0.077 / 1.55
+     - 80.12
+     - 0.069 / 0.067
+     - 73.64 / 86.99 / 61.25
+     - 0.0212
+     - 0.106 / 0.182 / 1.54
    * - ff_passives_high: ff, 1.98 V, 125 C, passives high
-     - 78.27
-     - 0.062 / 0.063
-     - 82.50 / 85.58 / 64.93
-     - 0.0073
-     - 0.045 / 0.036 / 2.21
+     - 78.36
+     - 0.024 / 0.027
+     - 82.48 / 85.64 / 64.94
+     - 0.0297
+     - 0.124 / 0.094 / 2.22
 
-comp_offset of the nominal comparator lies between -0.021 and +0.023 mV at these crossings. Every
-block works and meets its row at every crossing, and ctrl, which has no bench of its own, works in
-every convert run. The least margins are the OTA gain of 76.78 dB at ff, 125 C and 1.62 V and the
-booster margin of 61.29 degrees at ff, -40 C and 1.98 V. No case was added as a row.
+comp_offset of the nominal drawn comparator lies between -0.11 and +1.58 mV at these crossings
+(+1.58 mV at ss_hot), the offset of its wiring. Every block works and meets its row at every
+crossing, and ctrl, which has no bench of its own, works in every convert run. The least margins
+are the OTA gain of 76.80 dB at ff, 125 C and 1.62 V and the booster margin of 61.25 degrees at
+ss, -40 C and passives low. The largest code error, 0.209 LSB at ff, -40 C and 1.98 V, is a fifth
+of its limit. No case was added as a row.
