@@ -6,7 +6,7 @@ JOBS ?= $(shell echo $$((2 * $$(nproc))))
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 
-.PHONY: all rtl layout extracted lef plots test check signoff convert trim flow threshold-shift offset-readback wake-code crossings clean
+.PHONY: all rtl layout leaves extracted lef plots test check signoff convert trim flow threshold-shift offset-readback wake-code crossings clean
 
 all: rtl extracted
 
@@ -29,7 +29,10 @@ $(BUILD)/layout/adc_core.gds: $(wildcard layout/*.py)
 
 # Magic's netlist, then equal fingers merged for the simulations: the stage, the comparator and
 # the whole core extracted flat
-extracted: layout $(BUILD)/merged/mdac.spice $(BUILD)/merged/comparator.spice $(BUILD)/merged/adc_core.spice
+extracted: leaves $(BUILD)/merged/adc_core.spice
+
+# what signoff/gilt_radix.toml simulates: every block drawn, the stage and the comparator merged
+leaves: layout $(BUILD)/merged/mdac.spice $(BUILD)/merged/comparator.spice
 
 $(BUILD)/merged/mdac.spice: $(BUILD)/layout/mdac.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/mdac.toml mdac
@@ -92,7 +95,7 @@ signoff: rtl layout extracted lef
 	exit $$status
 
 # the typical conversion, with its table of levels, codes and errors
-convert: rtl extracted
+convert: rtl leaves
 	signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0
 	@cat build/signoff/gilt_radix.sim.convert/spec/convert/tt/command.log
 
@@ -101,12 +104,12 @@ convert: rtl extracted
 TRIM_CORNER ?= tt
 TRIM_TEMP ?= 125
 TRIM_CASE = build/signoff/gilt_radix.sim.model/spec/model/$(TRIM_CORNER)_temp_$(TRIM_TEMP).0/trim.json
-trim: rtl extracted
+trim: rtl leaves
 	signoff sim signoff/gilt_radix.toml model --corner $(TRIM_CORNER) --at temp=$(TRIM_TEMP)
 	$(PYTHON) benches/trim.py $(TRIM_CASE) --strict
 
 # design review: both comparator thresholds moved by +47 mV and -47 mV, in patched copies
-threshold-shift: rtl extracted
+threshold-shift: rtl leaves
 	tests/threshold_shift.sh
 
 # design review: known offsets of +30 mV and -30 mV read back by the comparator offset search
@@ -114,13 +117,13 @@ offset-readback:
 	tests/offset_readback.sh
 
 # the first code after 11 us of power-down against the code before it, logic under d_cosim, at tt
-wake-code: rtl extracted
+wake-code: rtl leaves
 	signoff sim signoff/gilt_radix.toml wake_code --corner tt --samples 0
 	@cat build/signoff/gilt_radix.sim.wake_code/spec/wake_code/tt/command.log
 
 # design review: each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
-crossings: rtl extracted
+crossings: rtl leaves
 	signoff sim benches/crossings.toml bias_startup comp_offset ota_gain mdac_settle ota_loop \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/short
 	signoff sim benches/crossings.toml convert --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/convert

@@ -352,10 +352,15 @@ and signoff/adc_core.toml the whole core extracted flat.
 
 * Finding 1. CI: conversion_typical of 0.0363, 0.0901 and 0.0965 LSB on the three tt samples, and
   conversion_corners of 0.1286 and 0.1280 LSB at tt and ss on the whole extracted core. ``make
-  threshold-shift`` was not run on the drawn leaves.
-* Finding 11. CI of a4b3b4e: 1,647 s wall and 9,088 CPU-s on 6 cores. One convert run at tt on the
+  threshold-shift`` on commit 44d3746 with the Makefile change that builds only the leaves in its
+  copies (extracted leaves, tt): with both comparator thresholds moved by +47 mV the codes stayed
+  within 0.1082 LSB of their best-fit line (radices 1.8009 and 1.8007), with -47 mV within
+  0.1091 LSB (1.8008 and 1.8008).
+* Finding 11. CI of 44d3746: 1,175 s wall and 6,615 CPU-s on 6 cores. One convert run at tt on the
   extracted leaves takes 438 CPU-s with its model block runs, and the whole core's configuration,
-  with both of its conversions, 581 CPU-s (README, run time).
+  with both of its conversions, 581 CPU-s (README, run time). On 2 cores the CI run of a4b3b4e
+  failed: the convert run at ss passed its 30 minutes (see the note on the 2-core time-out), and
+  convert and model now state 60.
 * Finding 16. Every port and every net a bench probes is labelled on metal in the top cell of each
   drawn block, and the stage outputs in the core's top cell. CI: the planted layout faults fail on
   a figure, not a crash: input_via fails LVS of the stage, and no_startup and ota_current, which
@@ -363,14 +368,17 @@ and signoff/adc_core.toml the whole core extracted flat.
 * Finding 17. CI: no_startup on the drawn bias fails bias_startup with 999.01 us at tt and ss
   (3.82 us at ff, where leakage starts the core).
 * Finding 19. CI: comparator_offset on the drawn comparator of -6.28 / +8.03, -3.64 / +5.85 and
-  -14.13 / +12.06 mV at tt / ss / ff (signoff/comparator.toml). The offset read-back, with the
-  script of ``make offset-readback`` and a layout build in each copy, read +0.6748 mV on the
-  nominal drawn comparator, +30.0112 mV with +30 mV in series and -29.9178 mV with -30 mV, both
-  within 0.09 mV of the known value after the comparator's own offset.
+  -14.13 / +12.06 mV at tt / ss / ff (signoff/comparator.toml). ``make offset-readback`` on commit
+  44d3746 (the drawn comparator with its fingers merged, at tt) read +0.6947 mV on the nominal
+  comparator, +30.0273 mV with +30 mV in series and -29.9397 mV with -30 mV, both within 0.07 mV of
+  the known value after the comparator's own offset.
 * Finding 22. CI: pd_current of 0.0209 uA at tt (0.0148 uA at ss, 10.6 uA at ff and 125 C) and a
   wake-up of 0.569 us at every corner on the extracted leaves. The wake bench now reads the bias
   current as the voltage across its degeneration resistor, which the extracted bias keeps.
-* Finding 23. CI: 9,088 CPU-s in all, within the 10,000 planned, and 27.5 minutes on 6 cores.
+  ``make wake-code`` on commit 44d3746 (extracted leaves, tt) put the first valid code 4.21 us
+  after pd fell: 767 against 766 before power-down, 0.115 LSB apart in code value.
+* Finding 23. CI of 44d3746: 6,615 CPU-s in all and 19.6 minutes on 6 cores (9,088 CPU-s and
+  27.5 minutes for a4b3b4e beside runs by hand), within the 10,000 CPU-s and 30 minutes planned.
 
 Crossings
 ---------

@@ -14,7 +14,7 @@ run() {
   mkdir -p "$copy"
   (cd "$root" && git ls-files --cached --others --exclude-standard -z | xargs -0 cp --parents -t "$copy")
   [ "$case" = nominal ] || patch -s -d "$copy" -p1 < "$root/tests/cases/offset_known_$case.patch"
-  cd "$copy" && make -s extracted && signoff sim signoff/gilt_radix.toml comp_offset --corner tt --samples 0
+  cd "$copy" && make -s leaves && signoff sim signoff/gilt_radix.toml comp_offset --corner tt --samples 0
 }
 
 offset_of() {

@@ -11,7 +11,7 @@ run() {
   mkdir -p "$copy"
   (cd "$root" && git ls-files --cached --others --exclude-standard -z | xargs -0 cp --parents -t "$copy")
   patch -s -d "$copy" -p1 < "$root/tests/cases/threshold_shift_$sign.patch"
-  cd "$copy" && make -s rtl extracted
+  cd "$copy" && make -s rtl leaves
   signoff sim signoff/gilt_radix.toml convert --corner tt --samples 0
 }
 

@@ -376,13 +376,15 @@ hand (tests/test_loopgain.py).
 
 ### Run time
 
-`.ci/run` on a fresh clone of a4b3b4e with an empty HOME took 1,647 s wall (27.5 minutes) and
-9,088 CPU-s on 6 cores (`taskset -c 2-7`, beside a 2-core run of the same commit; `/usr/bin/time`
-around it).
-Each bench makes every simulation it reads in its own run folder. signoff does not report
-CPU time by bench, so the table gives the CPU time of one run, measured by hand with `/usr/bin/time
-signoff sim signoff/CONFIG.toml BENCH` at the corner named on the drawn leaves, times the runs that
-CI makes. The logic_flow figure is its own print in the CI run.
+`.ci/run` on a fresh clone of 44d3746 with an empty HOME took 1,175 s wall (19.6 minutes) and
+6,615 CPU-s on 6 cores (`taskset -c 2-7`, beside a 2-core run of the same commit; `/usr/bin/time`
+around it), with the figures of a4b3b4e above. The run of a4b3b4e, with other runs of ours on the
+same cores, took 1,647 s and 9,088 CPU-s. Each bench makes every simulation it reads in its own run
+folder. signoff does not report CPU time by bench, so the table gives the CPU time of one run,
+measured by hand with `/usr/bin/time signoff sim signoff/CONFIG.toml BENCH` at the corner named on
+the drawn leaves, times the runs that CI makes. The logic_flow figure is its own print in the CI
+run of a4b3b4e (859 CPU-s in that of 44d3746). The runs by hand shared the machine with other
+runs, so the estimates add up to more than the CI run of 44d3746 measured.
 
 | Bench | One run (CPU-s) | Runs in CI | CPU-s in CI, estimate |
 |---|---|---|---|
@@ -403,9 +405,9 @@ CI makes. The logic_flow figure is its own print in the CI run.
 | builds and extractions, DRC and LVS of the stage and its LVS fault, pytest | | | about 300 |
 | sum of the estimates | | | 9,033 |
 
-CI rose from 7,204 CPU-s (schematic leaves) to 9,088. The new configurations take about 1,020 of
-that (adc_core 581, comparator 400, bias 37), and the drawn leaves about 870 in
-signoff/gilt_radix.toml, most of it in the convert and model runs, whose netlists grew: one
+The new configurations take about 1,020 CPU-s by the estimates above (adc_core 581, comparator
+400, bias 37), and the drawn leaves cost more in signoff/gilt_radix.toml too, most of it in the
+convert and model runs, whose netlists grew: one
 convert run took 397 CPU-s with ctrl a schematic, 406 with ctrl extracted, 489 with the
 comparators extracted as Magic writes them and 438 with their fingers merged (runs by hand at tt).
 A conversion on the whole extracted core costs less than one on the leaves, because it makes no
@@ -415,7 +417,9 @@ Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
-| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit) | 1,647 s wall (27.5 min), 9,088 CPU-s, the figures above | fresh clone of a4b3b4e, empty HOME |
+| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit) | 1,175 s wall (19.6 min), 6,615 CPU-s, the figures above | fresh clone of 44d3746, empty HOME |
+| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit and runs by hand) | 1,647 s wall (27.5 min), 9,088 CPU-s, the figures above | fresh clone of a4b3b4e, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 4,990 s wall (83.2 min), 9,062 CPU-s, SIGNOFF FAIL: the convert run at ss passed its 30 minutes (see the note on the 2-core time-out); convert and model now state 60 | fresh clone of a4b3b4e, empty HOME |
 | `.ci/run` on 8 cores | 999 s wall (16.7 min), 6,772 CPU-s, schematic leaves | fresh clone of da737ba, empty HOME |
 | `.ci/run` on 8 cores | 1,011 s wall (16.8 min), 7,204 CPU-s, schematic leaves | fresh clone of 75f9747, empty HOME |
 | `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,516 s wall (58.6 min), 6,932 CPU-s, schematic leaves | fresh clone of c866b6a, empty HOME |
@@ -454,7 +458,8 @@ holds only the goal on the logic's area, which is missed.
 |---|---|
 | `make rtl` | Compiles the logic with Icarus into `build/rtl/logic` |
 | `make layout` | Draws every block and the whole core into `build/layout/` |
-| `make extracted` | Extracts the stage, the comparator and the whole core with Magic through signoff and merges their fingers into `build/merged/`, and writes the core's schematic without its wire loads into `build/schematic/` |
+| `make leaves` | Draws every block and extracts the stage and the comparator with Magic through signoff, their fingers merged into `build/merged/`: what signoff/gilt_radix.toml simulates |
+| `make extracted` | `make leaves`, and the whole core extracted flat and merged, with its schematic without the wire loads written into `build/schematic/` |
 | `make lef` | Writes the core's abstract with Magic into `build/lef/adc_core.lef`; `lef/adc_core.lef` is the committed copy |
 | `make convert` | The typical conversion: the model's block runs, calibration at transistor level, the table of levels, codes and errors, and the model's agreement |
 | `make trim` | The production trim at TRIM_CORNER and TRIM_TEMP: the model's 25 C calibration frames through the RTL, its weight word applied on the trim pins |

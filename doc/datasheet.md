@@ -148,8 +148,8 @@ and the +0.59 V level as 1015. The offsets that calibration measures are 0 LSB a
 The wake-up figure is the time until the bias current (read as the voltage across its degeneration
 resistor) is within 2 % and both stages' output common modes within 5 mV of their values before
 power-down. With the logic under d_cosim at tt, the first code that the logic marks valid after
-11 us of power-down comes 4.2 us after pd falls and equals the code before it (766, the same code
-value) (wake_code bench on the schematic leaves, outside CI, see the note on power-down). At ff
+11 us of power-down comes 4.21 us after pd falls, 767 against 766 before it, 0.115 LSB apart in
+code value (wake_code bench on the extracted leaves, commit 44d3746, outside CI). At ff
 and 125 C the power-down current is almost all leakage of ctrl's short gates, which flows while
 converting as well.
 
