@@ -356,11 +356,11 @@ and signoff/adc_core.toml the whole core extracted flat.
   copies (extracted leaves, tt): with both comparator thresholds moved by +47 mV the codes stayed
   within 0.1082 LSB of their best-fit line (radices 1.8009 and 1.8007), with -47 mV within
   0.1091 LSB (1.8008 and 1.8008).
-* Finding 11. CI of 44d3746: 1,175 s wall and 6,615 CPU-s on 6 cores. One convert run at tt on the
-  extracted leaves takes 438 CPU-s with its model block runs, and the whole core's configuration,
-  with both of its conversions, 581 CPU-s (README, run time). On 2 cores the CI run of a4b3b4e
-  failed: the convert run at ss passed its 30 minutes (see the note on the 2-core time-out), and
-  convert and model now state 60.
+* Finding 11. CI of d7bdbdc: 692 s wall and 4,981 CPU-s on 8 cores; CI of 44d3746: 3,033 s and
+  5,994 CPU-s on 2 cores. One convert run at tt on the extracted leaves takes 438 CPU-s with its
+  model block runs, and the whole core's configuration, with both of its conversions, 581 CPU-s
+  (README, run time). On 2 cores the CI run of a4b3b4e failed: the convert run at ss passed its 30
+  minutes (see the note on the 2-core time-out), and convert and model now state 60.
 * Finding 16. Every port and every net a bench probes is labelled on metal in the top cell of each
   drawn block, and the stage outputs in the core's top cell. CI: the planted layout faults fail on
   a figure, not a crash: input_via fails LVS of the stage, and no_startup and ota_current, which
@@ -377,8 +377,9 @@ and signoff/adc_core.toml the whole core extracted flat.
   current as the voltage across its degeneration resistor, which the extracted bias keeps.
   ``make wake-code`` on commit 44d3746 (extracted leaves, tt) put the first valid code 4.21 us
   after pd fell: 767 against 766 before power-down, 0.115 LSB apart in code value.
-* Finding 23. CI of 44d3746: 6,615 CPU-s in all and 19.6 minutes on 6 cores (9,088 CPU-s and
-  27.5 minutes for a4b3b4e beside runs by hand), within the 10,000 CPU-s and 30 minutes planned.
+* Finding 23. CI of d7bdbdc: 11.5 minutes and 4,981 CPU-s on 8 cores, and 50.6 minutes on 2 cores
+  for 44d3746, within the 30 minutes, 10,000 CPU-s and 120 minutes planned. The CPU time varies with
+  the load: 9,088 CPU-s for a4b3b4e, whose cores were shared with runs by hand.
 
 Crossings
 ---------

@@ -376,15 +376,17 @@ hand (tests/test_loopgain.py).
 
 ### Run time
 
-`.ci/run` on a fresh clone of 44d3746 with an empty HOME took 1,175 s wall (19.6 minutes) and
-6,615 CPU-s on 6 cores (`taskset -c 2-7`, beside a 2-core run of the same commit; `/usr/bin/time`
-around it), with the figures of a4b3b4e above. The run of a4b3b4e, with other runs of ours on the
-same cores, took 1,647 s and 9,088 CPU-s. Each bench makes every simulation it reads in its own run
-folder. signoff does not report CPU time by bench, so the table gives the CPU time of one run,
+`.ci/run` on a fresh clone of d7bdbdc with an empty HOME took 692 s wall (11.5 minutes) and
+4,981 CPU-s on 8 cores with the machine to itself (`/usr/bin/time` around it), and 3,033 s
+(50.6 minutes) and 5,994 CPU-s on 2 cores (`taskset -c 0,1`, commit 44d3746), each with the
+figures of a4b3b4e above. The CPU time of the same work varies with the load on the machine: the
+model's block runs at ss and 125 C took 84 CPU-s in the 8-core run of d7bdbdc and 140 in the run of
+a4b3b4e, which shared its cores with other runs of ours and took 1,647 s and 9,088 CPU-s on 6
+cores. Each bench makes every simulation it reads in its own run folder. signoff does not report CPU time by bench, so the table gives the CPU time of one run,
 measured by hand with `/usr/bin/time signoff sim signoff/CONFIG.toml BENCH` at the corner named on
 the drawn leaves, times the runs that CI makes. The logic_flow figure is its own print in the CI
-run of a4b3b4e (859 CPU-s in that of 44d3746). The runs by hand shared the machine with other
-runs, so the estimates add up to more than the CI run of 44d3746 measured.
+run of a4b3b4e (791 CPU-s in that of d7bdbdc). The runs by hand shared the machine with other
+runs, so the estimates add up to more than the later CI runs measured.
 
 | Bench | One run (CPU-s) | Runs in CI | CPU-s in CI, estimate |
 |---|---|---|---|
@@ -417,6 +419,9 @@ Other runs of `.ci/run`:
 
 | What | Figure | Run |
 |---|---|---|
+| `.ci/run` on 8 cores | 692 s wall (11.5 min), 4,981 CPU-s, the figures above | fresh clone of d7bdbdc, empty HOME |
+| `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of 44d3746) | 1,023 s wall (17.0 min), 5,735 CPU-s, the figures above | fresh clone of d7bdbdc, empty HOME |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | 3,033 s wall (50.6 min), 5,994 CPU-s, the figures above | fresh clone of 44d3746, empty HOME |
 | `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit) | 1,175 s wall (19.6 min), 6,615 CPU-s, the figures above | fresh clone of 44d3746, empty HOME |
 | `.ci/run` on 6 cores (`taskset -c 2-7`, beside the 2-core run of the same commit and runs by hand) | 1,647 s wall (27.5 min), 9,088 CPU-s, the figures above | fresh clone of a4b3b4e, empty HOME |
 | `.ci/run` on 2 cores (`taskset -c 0,1`) | 4,990 s wall (83.2 min), 9,062 CPU-s, SIGNOFF FAIL: the convert run at ss passed its 30 minutes (see the note on the 2-core time-out); convert and model now state 60 | fresh clone of a4b3b4e, empty HOME |

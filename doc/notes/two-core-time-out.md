@@ -18,3 +18,5 @@ were two configurations.
 ## Fix
 The convert and model benches state 60 minutes, as the flow and the whole core's conversion do.
 No limit or run changed.
+The CI run of 44d3746 under `taskset -c 0,1` then passed in 3,033 s (50.6 minutes), with the
+same figures.
