@@ -34,21 +34,16 @@ extracted: leaves $(BUILD)/merged/adc_core.spice
 # what signoff/gilt_radix.toml simulates: every block drawn, the stage and the comparator merged
 leaves: layout $(BUILD)/merged/mdac.spice $(BUILD)/merged/comparator.spice
 
-$(BUILD)/merged/mdac.spice: $(BUILD)/layout/mdac.gds layout/merge_fingers.py
-	signoff extract -D merged= signoff/mdac.toml mdac
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py
+	signoff extract $(EXTRACT_FLAGS) signoff/$*.toml $*
 	mkdir -p $(BUILD)/merged
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/mdac.spice $@
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
-# The converter's runs take the comparator merged; signoff/comparator.toml keeps Magic's own netlist.
-$(BUILD)/merged/comparator.spice: $(BUILD)/layout/comparator.gds layout/merge_fingers.py
-	signoff extract signoff/comparator.toml comparator
-	mkdir -p $(BUILD)/merged
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/comparator.spice $@
-
-$(BUILD)/merged/adc_core.spice: $(BUILD)/layout/adc_core.gds $(BUILD)/schematic/adc_core.spice layout/merge_fingers.py
-	signoff extract -D merged= signoff/adc_core.toml adc_core
-	mkdir -p $(BUILD)/merged
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/adc_core.spice $@
+# The stage's and the core's configurations simulate the merged netlist, so their entry is cleared
+# to get Magic's own first. signoff/comparator.toml simulates Magic's netlist itself, and the
+# converter's runs take the merged one.
+$(BUILD)/merged/mdac.spice $(BUILD)/merged/adc_core.spice: EXTRACT_FLAGS = -D merged=
+$(BUILD)/merged/adc_core.spice: $(BUILD)/schematic/adc_core.spice
 
 # The drawn core's schematic is cells/adc_core.spice without the estimated wire loads, which its
 # drawing replaces. The leaf configuration keeps them.
@@ -86,8 +81,8 @@ test: rtl
 # every configuration whole, then the measurement code's tests
 check: signoff test
 
-# The configurations run side by side, each into its own log, printed when both are done.
-signoff: rtl layout extracted lef
+# The configurations run side by side, each into its own log, printed when all are done.
+signoff: rtl extracted lef
 	@status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config > $(BUILD)/$$(basename $$config .toml).log 2>&1 & done; \
 	for config in $(CONFIGS); do wait -n || status=1; done; \

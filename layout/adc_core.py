@@ -16,7 +16,7 @@ import comparator  # noqa: E402
 import ctrl  # noqa: E402
 import devices  # noqa: E402
 import mdac  # noqa: E402
-from layers import LAYERS, layer, write_block  # noqa: E402
+from layers import LAYERS, layer, script  # noqa: E402
 
 # FLOORPLAN
 # Stage A (mirrored) and stage B face each other across the gap with their port edges. The gap
@@ -173,23 +173,26 @@ class Core(mdac.Stage):
         width = right_edge + stage_box.width()
         base = BOTTOM
         self.edges = {"a": left_edge, "b": right_edge}
-        self.base = base
 
         # STAGES
         # Stage A is mirrored, so its port edge (the stage's left edge) faces right.
         self.place_cell(stage, -stage_box.left, base, mirror=True)
         self.place_cell(stage, right_edge - stage_box.left, base)
         rows = {net: y for net, (name, _, y) in amp_ports.items() if name == "met4"}
-        self.rows = rows
 
-        def column(side, net, index=None):
-            index = COLUMNS[net] if index is None else index
-            offset = COLUMN_START + index * COLUMN_PITCH
+        def column(side, net):
+            offset = COLUMN_START + COLUMNS[net] * COLUMN_PITCH
             return left_edge + offset if side == "a" else right_edge - offset
 
         def row_to(side, net, x):
-            edge = self.edges[side]
-            self.hline("met4", base + rows[net], edge, x)
+            self.hline("met4", base + rows[net], self.edges[side], x)
+
+        def drop(x, y_from, y_to, via_from=True, via_to=True, width=ROW):
+            self.vline("met3", x, y_from, y_to, width)
+            if via_from:
+                self.via(x, y_from)
+            if via_to:
+                self.via(x, y_to)
 
         # SHARED LINES
         for net in SHARED:
@@ -202,9 +205,7 @@ class Core(mdac.Stage):
             row_to(side, net, start)
             row_to(other, OTHER_INPUT[net], end)
             for x, y in ((start, rows[net]), (end, rows[OTHER_INPUT[net]])):
-                self.vline("met3", x, base + y, base + track)
-                self.via(x, base + y)
-                self.via(x, base + track)
+                drop(x, base + y, base + track)
             self.hline("met4", base + track, start, end)
 
         # STAGE B'S UNUSED INPUTS
@@ -212,16 +213,12 @@ class Core(mdac.Stage):
         for net in ("auxp", "auxn"):
             x = column("b", net)
             row_to("b", net, x)
-            self.vline("met3", x, base + rows[net], base + rows["vcm"])
-            self.via(x, base + rows[net])
-            self.via(x, base + rows["vcm"])
+            drop(x, base + rows[net], base + rows["vcm"])
         x = column("b", "selaux")
         row_to("b", "selaux", x)
         vss_row = rows["dacn"] + mdac.BAND_PITCH          # the stage's vss row over its controls
         self.hline("met4", base + vss_row, right_edge, x)
-        self.vline("met3", x, base + rows["selaux"], base + vss_row)
-        self.via(x, base + rows["selaux"])
-        self.via(x, base + vss_row)
+        drop(x, base + rows["selaux"], base + vss_row)
 
         # GAP BLOCKS
         middle = (left_edge + right_edge) / 2
@@ -251,17 +248,9 @@ class Core(mdac.Stage):
         trans = self.place_cell(core_bias, bias_x, bias_y)
         bias_pins = self.placed(bias_pins, trans)
         bias_top = bias_y + bias_box.height()
-        self.blocks = {"ctrl": (control_x, control_y), "bias": (bias_x, bias_y), "comp_y": comp_y}
 
         def pin(pins, net, name="met2"):
             return self.pick(pins, net, name)
-
-        def drop(x, y_from, y_to, via_from=True, via_to=True, width=ROW):
-            self.vline("met3", x, y_from, y_to, width)
-            if via_from:
-                self.via(x, y_from)
-            if via_to:
-                self.via(x, y_to)
 
         def to_stub(stub, y):
             """A met2 stub on a block's edge continued outside the block to height y, where it meets
@@ -421,7 +410,6 @@ class Core(mdac.Stage):
             if net != "vtop":
                 self.mark(net, "met5", db.DBox(sheet.left, sheet.top - FEED, sheet.left + 2 * FEED, sheet.top))
             x += cell.dbbox().width() + space
-        self.bottom_plates = bottom_plates
 
         # vcm of the comparators, from its drop under them
         stubs = [pin(comp_pins_of[side], "vcm") for side in ("a", "b")]
@@ -488,8 +476,6 @@ class Core(mdac.Stage):
             text = db.DText(f"{net}_{side}", on_grid((left_edge + right_edge) / 2), on_grid(track + base))
             self.cell.shapes(self.layout.layer(LAYERS["met4"][0], 5)).insert(text)
 
-        self.stage_box = stage_box
-        self.width = width
         return self.cell
 
 
@@ -497,11 +483,5 @@ def draw(layout):
     return Core(layout).draw()
 
 
-def main(path):
-    write_block(draw, path)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__.strip())
-    main(sys.argv[1])
+    script(draw, __doc__)

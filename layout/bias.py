@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
 from devices import box_nm, nm, um as box_um  # noqa: E402
-from layers import label, layer, write_block  # noqa: E402
+from layers import label, layer, script  # noqa: E402
 
 KINDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
@@ -432,11 +432,5 @@ def draw(layout):
     return Bias(layout).draw()
 
 
-def main(path):
-    write_block(draw, path)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__.strip())
-    main(sys.argv[1])
+    script(draw, __doc__)

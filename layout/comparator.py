@@ -12,7 +12,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
-from layers import label, layer, write_block  # noqa: E402
+from layers import label, layer, script  # noqa: E402
 
 KINDS = {"n": "nfet_01v8", "nl": "nfet_01v8_lvt", "p": "pfet_01v8"}
 
@@ -597,9 +597,5 @@ def draw(layout):
     return Comparator(layout).draw()
 
 
-def main(path):
-    write_block(draw, path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "comparator.gds")
+    script(draw, __doc__)

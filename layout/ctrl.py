@@ -12,7 +12,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import devices  # noqa: E402
-from layers import label, layer, write_block  # noqa: E402
+from layers import label, layer, script  # noqa: E402
 
 # GATES
 # Each gate is two rows of columns read from the left, NMOS below and PMOS above, alternating a
@@ -483,11 +483,5 @@ def draw(layout):
     return Ctrl(layout).draw()
 
 
-def main(path):
-    write_block(draw, path)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__.strip())
-    main(sys.argv[1])
+    script(draw, __doc__)

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import klayout.db as db
 
@@ -60,3 +61,10 @@ def write_block(draw, path):
     print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um")
     for net, shapes in sorted(pins.items()):
         print(net, " ".join(f"{name}@({shape.center().x:.2f},{shape.center().y:.2f})" for name, shape in shapes))
+
+
+def script(draw, usage):
+    """Command line of a block's script: the one argument is the GDS to write."""
+    if len(sys.argv) != 2:
+        sys.exit(usage.strip())
+    write_block(draw, sys.argv[1])

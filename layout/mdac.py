@@ -15,7 +15,7 @@ import capacitors  # noqa: E402
 import devices  # noqa: E402
 import ota  # noqa: E402
 import switches  # noqa: E402
-from layers import LABEL_PURPOSE, LAYERS, label, layer, write_block  # noqa: E402
+from layers import LABEL_PURPOSE, LAYERS, label, layer, script  # noqa: E402
 
 # FLOORPLAN
 # From the bottom: the OTA with its CMFB switches, channel 1, the switch row, channel 2, the array.
@@ -291,11 +291,5 @@ def draw(layout):
     return Stage(layout).draw()
 
 
-def main(path):
-    write_block(draw, path)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit(__doc__.strip())
-    main(sys.argv[1])
+    script(draw, __doc__)

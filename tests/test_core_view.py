@@ -31,18 +31,18 @@ def conversion(tmp_path_factory):
     return json.loads(results.read_text())
 
 
-def test_ports_match_the_schematic():
-    with open(os.path.join(ROOT, "cells", "adc_core.spice")) as stream:
-        line = next(line for line in stream if line.startswith(".subckt adc_core "))
-    ports = line.split()[2:]
-    assert view_ports() == ports
-
-
 def view_ports():
     with open(os.path.join(ROOT, "cells", "adc_core.v")) as stream:
         text = stream.read()
     header = text[text.index("module adc_core ("):text.index(");")]
     return [part.split()[-1].rstrip(",") for part in header.splitlines()[1:] if part.strip()]
+
+
+def test_ports_match_the_schematic():
+    with open(os.path.join(ROOT, "cells", "adc_core.spice")) as stream:
+        line = next(line for line in stream if line.startswith(".subckt adc_core "))
+    ports = line.split()[2:]
+    assert view_ports() == ports
 
 
 def test_the_abstract_has_exactly_the_view_ports():
