@@ -233,6 +233,12 @@ again in the same way. Each finding below was shown with a worked case.
      - Levers chosen from a .noise table of the stage by device group at ss and 125 C.
      - The ota_noise table in the note on the OTA noise, then ota_gain at ff, ota_loop,
        mdac_settle and sndr after the change (CI). State: see `Runs for these tables`_.
+   * - 25
+     - moderate
+     - ota_gain, ota_loop, mdac_settle and comp_offset bias their block from ideal sources at the
+       typical current at every corner, yet their ss and ff figures stood as the core's.
+     - Each figure names that bias.
+     - None; documents only.
 
 Runs for these tables
 ---------------------
@@ -389,6 +395,8 @@ benches/crossings.toml), with ``make crossings`` on commit fa5dd19, every leaf d
 (the stage and the comparator with their fingers merged, the bias and ctrl as Magic writes them;
 4,258 CPU-s and 964 s on 6 cores). comp_offset ran on the nominal comparator only. mdac_settle
 takes its row's temperatures, -40 and 125 C, at each crossing's process, supply and passives.
+ota_gain, ota_loop, mdac_settle and comp_offset bias their block from ideal sources at the typical
+current at each crossing.
 
 .. list-table::
    :header-rows: 1

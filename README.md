@@ -315,10 +315,10 @@ signoff's fixed seeds.
 
 | Row | Limit | Figure | Corner | From | Run | State |
 |---|---|---|---|---|---|---|
-| ota_dc_gain | at least 66 dB | 83.93 / 79.92 / 78.05 dB | tt / ss / ff | extracted stage | ota_gain, in gilt_radix and mdac | met |
-| mdac_settling | at most 0.6 mV | 0.1061 mV at -40 C, 0.0609 mV at 125 C | ss, 1.62 V | leaves extracted | mdac_settle | met |
-| comparator_offset | within 25 mV at 3 sigma | -6.28 / +8.03, -3.64 / +5.85, -14.13 / +12.06 mV | tt / ss / ff, 30 samples | extracted comparator (Magic's netlist) | comp_offset in signoff/comparator.toml | met |
-| comparator_offset | within 25 mV at 3 sigma | -6.02 / +7.88, -3.68 / +5.93, -12.50 / +10.28 mV | tt / ss / ff, 30 samples | extracted comparator, fingers merged | comp_offset in gilt_radix | met |
+| ota_dc_gain | at least 66 dB | 83.93 / 79.92 / 78.05 dB | tt / ss / ff | extracted stage, ideal 20 uA bias | ota_gain, in gilt_radix and mdac | met |
+| mdac_settling | at most 0.6 mV | 0.1061 mV at -40 C, 0.0609 mV at 125 C | ss, 1.62 V | leaves extracted, ideal 20 uA bias and 0.25 V vtop | mdac_settle | met |
+| comparator_offset | within 25 mV at 3 sigma | -6.28 / +8.03, -3.64 / +5.85, -14.13 / +12.06 mV | tt / ss / ff, 30 samples | extracted comparator (Magic's netlist), ideal 10 uA bias | comp_offset in signoff/comparator.toml | met |
+| comparator_offset | within 25 mV at 3 sigma | -6.02 / +7.88, -3.68 / +5.93, -12.50 / +10.28 mV | tt / ss / ff, 30 samples | extracted comparator, fingers merged, ideal 10 uA bias | comp_offset in gilt_radix | met |
 | inl_over_temperature | at most 2 LSB | 0.132 / 0.155 / 0.147 LSB at -40 C, 0.156 / 0.165 / 0.147 LSB at 125 C | tt / ss / ff, each trimmed at 25 C | model | model | met |
 | sndr | at least 58 dB | 60.55 dB | ss, 125 C | model | model | met |
 | power | at most 4 mW | 1.80 mW | tt | leaves extracted | convert | met |
@@ -326,9 +326,9 @@ signoff's fixed seeds.
 | conversion_corners | at most 1 LSB | 0.1027 / 0.0988 / 0.0906 LSB | tt / ss / ff | leaves extracted | convert | met |
 | conversion_corners | at most 1 LSB | 0.1286 / 0.1280 LSB | tt / ss | whole core extracted | convert in signoff/adc_core.toml | met |
 | model_agreement | at most 1 LSB RMS | 0.0613 / 0.1243 / 0.2136 LSB | tt / ss / ff | model against leaves extracted | convert | met |
-| ota_phase_margin | at least 60 deg | 81.22 / 79.78 / 75.95 deg | tt / ss / ff | extracted stage | ota_loop | met |
-| cmfb_phase_margin | at least 45 deg | 86.20 / 89.65 / 82.04 deg | tt / ss / ff | extracted stage | ota_loop | met |
-| booster_phase_margin | at least 45 deg | 62.69 / 63.31 / 63.49 deg | tt / ss / ff | extracted stage | ota_loop | met |
+| ota_phase_margin | at least 60 deg | 81.22 / 79.78 / 75.95 deg | tt / ss / ff | extracted stage, ideal 20 uA bias | ota_loop | met |
+| cmfb_phase_margin | at least 45 deg | 86.20 / 89.65 / 82.04 deg | tt / ss / ff | extracted stage, ideal 20 uA bias | ota_loop | met |
+| booster_phase_margin | at least 45 deg | 62.69 / 63.31 / 63.49 deg | tt / ss / ff | extracted stage, ideal 20 uA bias | ota_loop | met |
 | bias_startup | at most 5 us | 0.0144 / 0.0487 / 0.0079 us | tt / ss / ff | extracted bias | bias_startup, in gilt_radix and bias | met |
 | logic_bench | 0 failures | 0 | tt | RTL | logic_sim | met |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL | logic_sim | met |
@@ -351,9 +351,10 @@ drawn as three units) fails sndr with 37.71 dB at ss and 125 C, logic_weight_ord
 logic_bench with 7,408 failed checks, and input_via (signoff/mdac.toml) fails LVS.
 
 The drawn comparator's offset spreads more than the schematic's (-14.13 / +12.06 mV at ff against
--7.67 / +7.88 mV), from per-finger mismatch and its wiring, and keeps 10.9 mV to the limit (see
-the notes on the comparator's layout). Its wiring was drawn mirror for mirror, which brought the
-offset of the nominal comparator from 4.41 mV on a first layout to 0.67 mV.
+-7.67 / +7.88 mV, both at an ideal 10 uA bias), from per-finger mismatch and its wiring, and keeps
+10.9 mV to the limit at that bias (see the notes on the comparator's layout). Its wiring was drawn
+mirror for mirror, which brought the offset of the nominal comparator from 4.41 mV on a first
+layout to 0.67 mV.
 
 Other figures of the same runs: the convert runs on the leaves measure radices of 1.8009 and
 1.8007 at tt, 1.8010 and 1.8008 at ss, 1.8008 and 1.8011 at ff; the whole core 1.8018 and 1.8004

@@ -126,15 +126,20 @@ passives low). The model's linearity rows run each process corner and supply at 
 | model against transistors, RMS | at most 1 LSB | 0.061 LSB | 0.124 LSB | 0.214 LSB | model and leaves extracted | convert |
 | power of adc_core | at most 4 mW at tt | 1.80 mW | 1.04 mW | 3.34 mW | leaves extracted | convert |
 | the same on the whole core | | 1.80 mW | 1.04 mW | | whole core extracted | convert |
-| OTA DC gain over the swing | at least 66 dB | 83.93 dB | 79.92 dB | 78.05 dB | extracted stage | ota_gain |
-| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.106 / 0.061 mV | | leaves extracted | mdac_settle |
-| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -6.28 / +8.03 mV | -3.64 / +5.85 mV | -14.13 / +12.06 mV | extracted comparator | comp_offset |
-| stage loop phase margin | at least 60 deg | 81.22 deg | 79.78 deg | 75.95 deg | extracted stage | ota_loop |
-| CM loop phase margin | at least 45 deg | 86.20 deg | 89.65 deg | 82.04 deg | extracted stage | ota_loop |
-| booster phase margin | at least 45 deg | 62.69 deg | 63.31 deg | 63.49 deg | extracted stage | ota_loop |
+| OTA DC gain over the swing | at least 66 dB | 83.93 dB | 79.92 dB | 78.05 dB | extracted stage, ideal 20 uA bias | ota_gain |
+| residue 100 ns into amplify, at -40 / 125 C | at most 0.6 mV at ss | | 0.106 / 0.061 mV | | leaves extracted, ideal 20 uA bias and 0.25 V vtop | mdac_settle |
+| comparator offset, mean plus and minus 3 sigma, 30 samples | within 25 mV | -6.28 / +8.03 mV | -3.64 / +5.85 mV | -14.13 / +12.06 mV | extracted comparator, ideal 10 uA bias | comp_offset |
+| stage loop phase margin | at least 60 deg | 81.22 deg | 79.78 deg | 75.95 deg | extracted stage, ideal 20 uA bias | ota_loop |
+| CM loop phase margin | at least 45 deg | 86.20 deg | 89.65 deg | 82.04 deg | extracted stage, ideal 20 uA bias | ota_loop |
+| booster phase margin | at least 45 deg | 62.69 deg | 63.31 deg | 63.49 deg | extracted stage, ideal 20 uA bias | ota_loop |
 | bias start-up after the supply ramp | at most 5 us | 0.014 us | 0.049 us | 0.008 us | extracted bias | bias_startup |
 | supply current in power-down, clocks running | at most 1 uA at tt | 0.021 uA | 0.015 uA | 10.6 uA | leaves extracted | wake |
 | wake-up from pd falling | at most 10 us | 0.57 us | 0.57 us | 0.57 us | leaves extracted | wake |
+
+The ota_gain, ota_loop, mdac_settle and comp_offset benches bias their block from ideal sources at
+the typical current at every corner, while the bias block gives each stage 13.35 uA at ss and
+33.68 uA at ff (bias_startup on the extracted bias, signoff/bias.toml) and each comparator one
+unit, half of that, so their ss and ff columns are not those of the assembled core.
 
 The model's noise at ss and 125 C: kT/C of the 0.97 pF array is 106 uV, and the noise that a stage
 samples from the other stage's amplify phase is 209 uV. The converter's thermal noise referred to
