@@ -236,9 +236,9 @@ again in the same way. Each finding below was shown with a worked case.
    * - 25
      - moderate
      - ota_gain, ota_loop, mdac_settle and comp_offset bias their block from ideal sources at the
-       typical current at every corner, yet their ss and ff figures stood as the core's.
-     - Each figure names that bias.
-     - None; documents only.
+       typical current at every corner; their ss and ff figures stood as the core's.
+     - Figures name that bias.
+     - bias_startup's iota_ua (CI) gives the corner currents.
 
 Runs for these tables
 ---------------------

@@ -138,8 +138,8 @@ passives low). The model's linearity rows run each process corner and supply at 
 
 The ota_gain, ota_loop, mdac_settle and comp_offset benches bias their block from ideal sources at
 the typical current at every corner, while the bias block gives each stage 13.35 uA at ss and
-33.68 uA at ff (bias_startup on the extracted bias, signoff/bias.toml) and each comparator one
-unit, half of that, so their ss and ff columns are not those of the assembled core.
+33.68 uA at ff (bias_startup on the extracted bias, signoff/bias.toml) and each comparator half of
+that, so their ss and ff columns are not those of the assembled core.
 
 The model's noise at ss and 125 C: kT/C of the 0.97 pF array is 106 uV, and the noise that a stage
 samples from the other stage's amplify phase is 209 uV. The converter's thermal noise referred to
